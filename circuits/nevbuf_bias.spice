@@ -26,11 +26,16 @@ xcvbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xmp6 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=0.58 ps=29.16
 
-* cascode gate, replica of one M_B finger above I R_c
-xmp3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one PMOS unit, 4.5 uA
-xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one 8/0.3 finger of M_B
+* cascode gate, replica of M_B fingers above I R_c
+* Four units at a quarter of the resistance keep node A where one unit put it and make the
+* line four times stiffer. With the 2 pF below, its time constant is about 27 ns at tt.
+xmp3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four PMOS units, 18 uA
+xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four 8/0.3 fingers of M_B at 4.5 uA each
 * R_c puts node A near 0.23 V at tt, clear of the sinks' V_DS,sat, and tracks it with temperature
-xrc nc vss vss sky130_fd_pr__res_high_po w=0.69 l=115
+xrc nc vss vss sky130_fd_pr__res_high_po w=0.69 l=28.75
+* 2 pF holds the line against the kick through the cascode gates, which would otherwise
+* recover through R_c and leave a slow tail in the settling
+xcnc nc vss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 
 * output sink gate
 * 1.5 units, 6.75 uA

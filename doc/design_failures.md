@@ -37,3 +37,7 @@ The sequencer cell bench first read its reset-state supply current about 20% hig
 ## Node A pole short of its budget
 
 With node A 80 mV above the sinks' V_DS,sat, the long sinks (W/L = 224/4) were close enough to triode that their intrinsic drain capacitance reached 0.55 pF each, and node A carried 0.8 to 1.2 pF in all. Its pole lay at 11 to 13 GBW, against the 20 GBW budget, and the gain margin at ff and -40 C came down to 11.2 dB. R_c in the cascode bias was lengthened from 91 um to 115 um, which raises node A by about 50 mV. C_A fell to 0.5 to 0.7 pF and the pole rose to 21.5 GBW at ff_hot, while the pair keeps 0.14 V of margin at vin = 0.15 V there.
+
+## Cascode gate capacitor slowing the wake-up
+
+A 2 pF capacitor from R_c's top node to vss shortened settling at tt from 93 ns to 67 ns. The line then charged through the one-unit replica and R_c with a time constant of about 110 ns, and the wake bench at count = 1 found vout 0.61 mV (tt) and 1.16 mV (ss_cold) from its final value when ready rose, outside the 0.5 mV band, so no wake time was given. The replica now runs four units through a quarter of R_c, which keeps node A where it was and cuts the time constant to about 27 ns. The wake error at ready is then 0.07 to 0.16 mV (tt and ss_cold, schematic).
