@@ -8,8 +8,9 @@ xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 nf=7 ad=9.28 as=9.28 pd=
 
 * input pair, n-well tied to the tail
 * L = 0.15 for |V_GS| of 0.71 V at ss_cold, W = 500 for 1 mV of offset sigma
-xin a vin tail tail sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=72.5 as=75.4 pd=14.5 ps=35.08
-xfb a2 fb tail tail sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=72.5 as=75.4 pd=14.5 ps=35.08
+* 48 fingers of 10.42 um, so each common-centroid quarter of 12 starts and ends on the tail
+xin a vin tail tail sky130_fd_pr__pfet_01v8 w=500.16 l=0.15 nf=48 ad=72.5 as=75.52 pd=13.92 ps=35.33
+xfb a2 fb tail tail sky130_fd_pr__pfet_01v8 w=500.16 l=0.15 nf=48 ad=72.5 as=75.52 pd=13.92 ps=35.33
 
 * folding sinks
 * sixteen NMOS units, 72 uA, on the two-unit diode; W/L = 56 for V_DS,sat of 0.14 V at ff_hot,
@@ -26,8 +27,8 @@ xmb2 m vbnc a2 vss sky130_fd_pr__nfet_01v8 w=72 l=0.3 nf=9 ad=11.6 as=11.6 pd=2.
 * L = 0.5 keeps node m above 0.3 V at ss_cold, where an L = 1 mirror needs 1.28 V of V_SG
 xmir m m sm vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
 xmir2 b m sb vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=6.96 ps=27.54
-* 2.7 kOhm, 0.15 V at 56 uA; 5.73 um wide for 0.13% matching
-xrm vdd sm vdd sky130_fd_pr__res_high_po w=5.73 l=46
-xrm2 vdd sb vdd sky130_fd_pr__res_high_po w=5.73 l=46
+* 2.7 kOhm, 0.15 V at 56 uA; 5.73 um wide for 0.13% matching, as the kit's fixed-width device
+xrm vdd sm vdd sky130_fd_pr__res_high_po_5p73 l=46
+xrm2 vdd sb vdd sky130_fd_pr__res_high_po_5p73 l=46
 
 .ends nevbuf_stage1
