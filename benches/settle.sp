@@ -10,18 +10,20 @@ nevbuf settling, 0.15 V to 0.65 V and back into 10 pF
 .include circuits/nevbuf_pdsw.spice
 .param vdd=1.8 cload=10p
 
-* supply and enable
+* supply, enabled and released
+* The run starts from the operating point of the on state, because the start-up is the
+* subject of other benches and triples the run time on the extracted core.
 vdd vdd 0 {vdd}
-ven enable 0 pwl(0 0 0.1u 0 0.102u {vdd})
+ven enable 0 {vdd}
 ren enable en 1k
-vrel relsrc 0 pwl(0 0 0.8u 0 0.802u {vdd})
+vrel relsrc 0 {vdd}
 rrel relsrc release_raw 1k
 rrdy release_raw ready_raw 1k
 rseq vdd_seq 0 1meg
 crst rst_n 0 5f
 
 * DAC source, 2 kOhm, 2 ns edges
-vsrc src 0 pwl(0 0.15 1.5u 0.15 1.502u 0.65 2.5u 0.65 2.502u 0.15)
+vsrc src 0 pwl(0 0.15 0.2u 0.15 0.202u 0.65 1.2u 0.65 1.202u 0.15)
 rsrc src vin 2k
 
 xdut vdd 0 vin vout vout en ready vdd_seq rst_n release_raw ready_raw nevbuf_analog
@@ -31,7 +33,7 @@ cready ready 0 50f
 .options reltol=1e-4
 .control
 save v(vout) v(vin)
-tran 0.2n 3.5u
+tran 0.2n 2.2u
 write settle.raw v(vout) v(vin)
 .endc
 .end
