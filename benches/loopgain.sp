@@ -28,16 +28,19 @@ rsrc src vin 2k
 vlg lx ly dc 0 ac 1
 ilg 0 lx dc 0 ac 0
 
+* node A probe and AC holds of vout, node B and the cascode gate, idle until the loop is measured
+iprobe 0 xdut.xcore.a dc 0 ac 0
+cholda ly hold 1e-18
+vhold hold 0 0
+choldb xdut.b 0 1e-18
+choldc xdut.vbnc 0 1e-18
+
 xdut vdd 0 vin lx ly en ready vdd_seq rst_n release_raw ready_raw nevbuf_analog
 cload ly 0 {cload}
 cready ready 0 50f
 
 .control
 op
-let gmb = 1e6*(@m.xdut.xcore.xstage1.xmb.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xstage1.xmb.msky130_fd_pr__nfet_01v8[gmbs])
-let cc = 1e12*(@c.xdut.xcore.xcomp.xcc1.c1[capacitance] + @c.xdut.xcore.xcomp.xcc2.c1[capacitance] + @c.xdut.xcore.xcomp.xcc3.c1[capacitance] + @c.xdut.xcore.xcomp.xcc4.c1[capacitance] + @c.xdut.xcore.xcomp.xcc5.c1[capacitance])
-echo "gmb_us = $&gmb"
-echo "cc_pf = $&cc"
 
 * voltage injection
 ac dec 40 1k 2g
@@ -48,5 +51,21 @@ alter @vlg[acmag] = 0
 alter @ilg[acmag] = 1
 ac dec 40 1k 2g
 write loop_i.raw v(lx) v(ly) i(vlg)
+
+* g_mB and C_C from node A with vout, node B and the cascode gate held
+* Device parameters are not read, because the extracted core renumbers its devices. The
+* conductance into node A is g_m + g_mb of M_B plus output conductances of about 2% of it,
+* and the current that node A drives into the held vout flows through C_C alone.
+alter @ilg[acmag] = 0
+alter @iprobe[acmag] = 1
+alter cholda = 1
+alter choldb = 1
+alter choldc = 1
+ac lin 1 1k 1k
+let gmb = 1e6*real(1/v(xdut.xcore.a))
+echo "gmb_us = $&gmb"
+ac lin 1 10meg 10meg
+let cc = 1e12*imag(i(vhold)/v(xdut.xcore.a))/(2*pi*1e7)
+echo "cc_pf = $&cc"
 .endc
 .end

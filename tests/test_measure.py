@@ -231,7 +231,7 @@ def test_loopgain_script_needs_run_log_figures(loop_run, tmp_path):
     assert result.returncode != 0 and "cc_pf" in result.stderr and not figures
 
 
-def test_loopgain_script_without_phase_crossing_fails(tmp_path):
+def test_loopgain_script_without_phase_crossing_gives_margins_only(tmp_path):
     s = 2j * np.pi * FREQUENCY
     loop = 1e4 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 20e6)))
     runs = probe_runs(FREQUENCY, loop, *impedances(FREQUENCY))
@@ -240,8 +240,8 @@ def test_loopgain_script_without_phase_crossing_fails(tmp_path):
                                     "i(vlg)": run[2]})
     (tmp_path / "run.log").write_text("gmb_us = 400\ncc_pf = 1.5\n")
     result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
-    assert result.returncode != 0
-    assert "wn_eff_mhz" not in figures and "xi" not in figures
+    assert result.returncode == 0
+    assert "wn_eff_mhz" not in figures and "xi" not in figures and "xi_eff" not in figures
     assert figures["pm_deg"] == pytest.approx(loop_margins(FREQUENCY, loop).pm_deg, abs=1e-4)
     assert "does not reach -180" in result.stderr
 

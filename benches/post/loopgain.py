@@ -57,9 +57,9 @@ def main() -> int:
         emit("gm_db", margins.gm_db)
         emit("dc_gain_db", margins.dc_gain_db)
         if margins.f180 is None:
-            note(SCRIPT, "error: no -180 deg crossing, so wn_eff_mhz, xi_eff and xi "
-                         "are not measured")
-            return 1
+            note(SCRIPT, "no -180 deg crossing, so wn_eff_mhz, xi_eff and xi are not read "
+                         "at this load")
+            return 0
 
         xi_eff = effective_damping(gmb_us * 1e-6, cc_pf * 1e-12, margins.f180)
         xi = damping_from_effective(xi_eff, cc_pf * 1e-12, args.cload)
