@@ -5,15 +5,16 @@ xbias vdd vss en vbp vbn vbnc vbo bias_ok nevbuf_bias
 xcore vdd vss vin fb vout vbp vbn vbnc vbo b nevbuf_core
 xpdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n release_raw ready_raw ready nevbuf_pdsw
 
-* estimated wire loads
-* about 0.2 fF/um of metal 2 over the 150 um by 120 um floorplan
-cwvout vout vss 40f
+* estimated wire loads between the blocks
+* About 0.2 fF/um of metal 2, from the core's edge to the bias, the switches and the pins. The
+* routes inside the core are in its extraction.
+cwvout vout vss 20f
 cwfb fb vss 30f
-cwvin vin vss 30f
+cwvin vin vss 20f
 cwb b vss 10f
-cwvbp vbp vss 30f
-cwvbn vbn vss 30f
-cwvbnc vbnc vss 20f
-cwvbo vbo vss 20f
+cwvbp vbp vss 20f
+cwvbn vbn vss 20f
+cwvbnc vbnc vss 10f
+cwvbo vbo vss 10f
 cwok bias_ok vss 10f
 .ends nevbuf_analog
