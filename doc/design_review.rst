@@ -62,3 +62,18 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - high
      - vbp is coupled to vdd by a 0.5 pF MIM capacitor so that the PMOS V_SG holds through the step, and bias_ok's falling edge is delayed by about 1 us in the switches block while en low still resets at once.
      - The droop bench steps vdd from 1.98 V to 1.62 V and back in 5 ns while on with clk stopped (rows droop_ready and droop_vout), and the switches block bench prints the delay. A scratch copy with both changes removed (vbp's capacitor to vss, no delay) also kept ready high at tt, ss_cold and ff_hot, because this bias_ok compares two copies of the bias current, which fall together.
+   * - L1
+     - The step kicks the cascode gate line vbnc through the cascodes' gate capacitance, and the line recovers through R_c in 35 to 80 ns. That tail sets the last 20 to 25 ns of settling at tt, and no planned term of the model holds it.
+     - high
+     - A 2 pF MIM capacitor from R_c's top node to vss. With the one-unit replica the line then started too slowly for count = 1, so the replica runs four units through a quarter of R_c (see the design failure notes). Settling at tt fell from 88 and 93 ns to 66 and 64 ns (schematic).
+     - The settle bench at every corner and over 40 seeds. The startup, wake and droop benches at every corner after the change. The model's settle_error_pct is not built yet and is listed as pending.
+   * - L2
+     - A pair of 50 fingers a side in four quarters ends a quarter on a drain, so the end dummies share a drain diffusion on node A or A', stay in the extraction as extra PMOS, and fail LVS.
+     - medium
+     - 48 fingers of 10.42 um a side, 12 in every quarter, so each block starts and ends on the tail. The schematic follows.
+     - lvs in the core's configuration.
+   * - L3
+     - An Icarus reset test that holds rst_n low from time 0 with a declaration initialiser makes no event, so the flops never see their reset edge and release and ready stay unknown when rst_n rises before the first clock edge.
+     - medium
+     - The reset test drives rst_n low by an assignment at time 0.
+     - The reset test (row seq_reset) is not built yet and is listed as pending.
