@@ -9,9 +9,9 @@ YOSYS ?= yosys
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all seq test pytest signoff crossings clean
+.PHONY: all seq layout nets test pytest signoff crossings clean
 
-all: seq
+all: seq layout
 
 # sequencer
 seq: build/nevbuf_seq.spice
@@ -23,10 +23,27 @@ build/nevbuf_seq.json: rtl/nevbuf_seq.sv flow/synth_seq.tcl $(KIT_LIB)
 build/nevbuf_seq.spice: build/nevbuf_seq.json flow/seq_spice.py $(KIT_SPICE)
 	$(PYTHON) flow/seq_spice.py build/nevbuf_seq.json $@ --kit $(KIT_SPICE)
 
+# core layout, drawn in batch Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/nevbuf_core.gds
+
+build/layout/nevbuf_core.gds: layout/nevbuf_core.tcl
+	mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nevbuf_core.tcl </dev/null > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	test -s $@
+
+# wiring capacitance of nodes A, B and the mirror node, from the core's extraction
+nets: layout
+	signoff extract signoff/nevbuf_core.toml nevbuf_core
+	$(PYTHON) layout/net_caps.py
+
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest signoff
+test: pytest nets signoff
 
 pytest:
 	$(PYTHON) -m pytest -v
@@ -46,6 +63,8 @@ signoff: all
 # follows signoff sim; the figures that a deck echoes into its run.log are copied too, and the settle
 # and startup decks echo none, as their figures come from their post scripts.
 CROSSING_BENCHES := stage1_op startup loopgain settle pdsw seq_cells
+# stage1_op reads device parameters, which the extracted core renumbers, so it runs on the schematic
+CROSSING_SCHEMATIC := stage1_op
 CROSSINGS := ss_cold:temp=85 ff_hot:vdd=1.62 ff_hot:temp=-40 ss_cold_rc_low ff_hot_rc_high
 
 crossings: all
@@ -54,6 +73,7 @@ crossings: all
 	  for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; at=; \
 	    case $$crossing in *:*) at="--at $${crossing#*:}";; esac; \
+	    case " $(CROSSING_SCHEMATIC) " in *" $$bench "*) at="$$at --schematic";; esac; \
 	    echo "signoff sim $$bench --corner $$corner $$at" | tee -a build/crossings.log; \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner $$at >> build/crossings.log 2>&1 || status=1; \
 	    cat build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log \

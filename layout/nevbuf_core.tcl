@@ -1,0 +1,718 @@
+# nevbuf core layout
+
+snap internal
+load nevbuf_core
+cellname delete (UNNAMED)
+
+# geometry helpers, in um on the 5 nm grid
+
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 on a vertical stripe, and on a horizontal bar
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via1_bar {x y} {
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.13}] [expr {$x + 0.25}] [expr {$y + 0.13}]
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.4
+    square metal3 $x $y 0.4
+    square via2 $x $y 0.28
+}
+
+# via1 and via2 stacked on a stripe under a metal 3 bus
+proc via12 {x y} {
+    via1 $x $y
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.185}] [expr {$x + 0.16}] [expr {$y + 0.185}]
+    square metal3 $x $y 0.34
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.5
+    square metal4 $x $y 0.5
+    square via3 $x $y 0.32
+}
+
+proc pin {name layer x y} {
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] \
+        [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
+# tap strips 0.6 um wide, li and metal 1 over a contact strip
+proc tap_strips {kind strips} {
+    if {$kind eq "n"} {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    } else {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    }
+    foreach layer [list $diffusion locali metal1] {
+        foreach strip $strips {
+            rect $layer {*}$strip
+        }
+    }
+    set inset [expr {(0.6 - 0.17) / 2.0}]
+    foreach layer [list $contact mcon] {
+        foreach strip $strips {
+            lassign $strip sx1 sy1 sx2 sy2
+            rect $layer [expr {$sx1 + $inset}] [expr {$sy1 + $inset}] \
+                [expr {$sx2 - $inset}] [expr {$sy2 - $inset}]
+        }
+    }
+}
+
+proc tap_ring {kind x1 y1 x2 y2} {
+    tap_strips $kind [list \
+        [list $x1 $y1 $x2 [expr {$y1 + 0.6}]] \
+        [list $x1 [expr {$y2 - 0.6}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + 0.6}] $y2] \
+        [list [expr {$x2 - 0.6}] $y1 $x2 $y2]]
+}
+
+# transistor geometry
+
+# finger pitch of the kit's MOS generator
+proc pitch {l nf} {
+    if {$nf == 1} {
+        return [expr {$l + 0.29}]
+    }
+    return [expr {max($l, 0.19) + 0.29}]
+}
+
+# gate pad offset beyond the channel edge
+proc pad_offset {kind} {
+    if {$kind eq "pfet_01v8"} {
+        return 0.32
+    }
+    return 0.275
+}
+
+proc pad_width {l} {
+    return [expr {max($l - 0.04, 0.29)}]
+}
+
+proc device {kind name cx cy args} {
+    box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args guard 0
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set dx [expr {[grid $cx] - ($llx + $urx) / 2}]
+    set dy [expr {[grid $cy] - ($lly + $ury) / 2}]
+    if {$dx != 0} {
+        move e ${dx}i
+    }
+    if {$dy != 0} {
+        move n ${dy}i
+    }
+    select clear
+}
+
+# row of units, 0.6 um between end stripes, as records {name centre nf}
+proc mos_row {kind prefix x0 cy w l units} {
+    set records {}
+    set stripe $x0
+    set index 0
+    foreach nf $units {
+        set p [pitch $l $nf]
+        set centre [expr {$stripe + $nf * $p / 2.0}]
+        set name $prefix$index
+        device $kind $name $centre $cy w $w l $l nf $nf
+        lappend records [list $name $centre $nf]
+        set stripe [expr {$stripe + $nf * $p + 0.6}]
+        incr index
+    }
+    return $records
+}
+
+proc stripe_x {record l i} {
+    lassign $record name centre nf
+    return [expr {$centre + ($i - $nf / 2.0) * [pitch $l $nf]}]
+}
+
+proc finger_x {record l k} {
+    lassign $record name centre nf
+    return [expr {$centre + ($k - ($nf - 1) / 2.0) * [pitch $l $nf]}]
+}
+
+# gate bars over the pads of fingers first..last, top and bottom
+#
+# Below l = 0.26 um the generator alternates the gate contacts, so the bottom
+# bar takes the even fingers and a poly bar joins every finger at the top.
+proc gate_bar {kind record cy w l first last} {
+    lassign $record name centre nf
+    set offset [expr {$w / 2.0 + [pad_offset $kind]}]
+    set half [expr {[pad_width $l] / 2.0}]
+    set y [expr {$cy + $offset}]
+    set x1 [expr {[finger_x $record $l $first] - $half}]
+    set x2 [expr {[finger_x $record $l $last] + $half}]
+    rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+    set bottom_first $first
+    set bottom_last $last
+    if {$l < 0.26 && $nf > 1} {
+        set bottom_first [expr {$first - $first % 2}]
+        set bottom_last [expr {$last - $last % 2}]
+    }
+    set x1 [expr {[finger_x $record $l $bottom_first] - $half}]
+    set x2 [expr {[finger_x $record $l $bottom_last] + $half}]
+    rect metal1 $x1 [expr {$cy - $offset - 0.13}] $x2 [expr {$cy - $offset + 0.13}]
+    if {$l < 0.26 && $nf > 1} {
+        set top [expr {$cy + $w / 2.0}]
+        rect poly [expr {[finger_x $record $l 0] - $l / 2.0}] [expr {$top + 0.08}] \
+            [expr {[finger_x $record $l [expr {$nf - 1}]] + $l / 2.0}] [expr {$top + 0.23}]
+    }
+    return $y
+}
+
+# via each listed stripe onto a bus at height y
+proc tap_stripes {record l stripes y} {
+    foreach i $stripes {
+        via1 [stripe_x $record $l $i] $y
+    }
+}
+
+# tie both stripes and both pads of a single-finger dummy
+proc tie_dummy {kind record cy w l} {
+    set x1 [expr {[stripe_x $record $l 0] - 0.115}]
+    set x2 [expr {[stripe_x $record $l 1] + 0.115}]
+    set reach [expr {$w / 2.0 + [pad_offset $kind] + 0.13}]
+    rect metal1 $x1 [expr {$cy + $w / 2.0 - 0.5}] $x2 [expr {$cy + $reach}]
+    rect metal1 $x1 [expr {$cy - $reach}] $x2 [expr {$cy - $w / 2.0 + 0.5}]
+}
+
+# tie an end finger of a long device to its outer stripe, over the top
+proc tie_end_finger {kind record cy w l end} {
+    lassign $record name centre nf
+    set y1 [expr {$cy + $w / 2.0 - 0.5}]
+    set y2 [expr {$cy + $w / 2.0 + [pad_offset $kind] + 0.115}]
+    if {$end eq "left"} {
+        rect metal1 [expr {[stripe_x $record $l 0] - 0.115}] $y1 [finger_x $record $l 0] $y2
+    } else {
+        rect metal1 [finger_x $record $l [expr {$nf - 1}]] $y1 \
+            [expr {[stripe_x $record $l $nf] + 0.115}] $y2
+    }
+}
+
+proc range {from to {step 1}} {
+    set values {}
+    for {set i $from} {$i <= $to} {incr i $step} {
+        lappend values $i
+    }
+    return $values
+}
+
+# floorplan, shared positions of rows and risers
+
+array set at {
+    vss_ring {0 0 120.0 39.0}
+    cascode_ring {96.4 47.3 115.6 65.3}
+    pair_ring {59.5 41.6 94.7 69.5}
+    vdd_ring {2.0 77.5 117.0 135.6}
+    sink_rows {10.0 28.0}
+    sink_x 38.39
+    pair_rows {61.7 49.5}
+    pair_x 63.54
+    cascode_y 59.3
+    mirror_y 85.0
+    tail_y 104.0
+    output_x 4.0
+    vbn_x 36.0
+    a_x 77.0
+    a2_x 91.26
+    tail_x 62.74
+    b_x 102.0
+    m_x 106.0
+    vout_x 118.5
+    vout_y 1.5
+    cap_x 129.5
+    cap_rows {9.0 24.6 40.2 55.8 71.4}
+}
+
+# input pair, common centroid over four quarters (A B over B A) with a tail
+# dummy at each row end, vin taken along the top bars and fb along the bottom
+proc input_pair {} {
+    global at
+    set w 10.42
+    set l 0.15
+    set x0 $at(pair_x)
+    lassign $at(pair_rows) top_y bottom_y
+    set rows [list [list $top_y {vin fb vin fb} left] [list $bottom_y {fb vin fb vin} right]]
+    set riser(left,vin) [expr {$at(tail_x) - 0.8}]
+    set riser(left,fb) [expr {$at(tail_x) - 1.6}]
+    set riser(right,vin) [expr {$at(a2_x) + 0.8}]
+    set riser(right,fb) [expr {$at(a2_x) + 1.6}]
+    set drain_x(a) $at(a_x)
+    set drain_x(a2) $at(a2_x)
+    set drain_of(vin) a
+    set drain_of(fb) a2
+    set row_index 0
+    foreach row $rows {
+        lassign $row cy gates vin_side
+        set records [mos_row pfet_01v8 xpair${row_index}_ $x0 $cy $w $l {1 12 12 12 12 1}]
+        set tail_y [expr {$cy + 3.0}]
+        set bus_y(a) $cy
+        set bus_y(a2) [expr {$cy - 3.0}]
+        set line_y(vin) [expr {$cy + $w / 2.0 + 0.32}]
+        set line_y(fb) [expr {$cy - $w / 2.0 - 0.32}]
+        set right_end [stripe_x [lindex $records end] $l 1]
+
+        # dummies on the tail
+        foreach k {0 5} {
+            set dummy [lindex $records $k]
+            tie_dummy pfet_01v8 $dummy $cy $w $l
+            tap_stripes $dummy $l {0 1} $tail_y
+        }
+
+        # blocks with the tail on even stripes and the drain on odd ones
+        set first(a) {}
+        set first(a2) {}
+        set last(a) {}
+        foreach k {1 2 3 4} gate $gates {
+            set block [lindex $records $k]
+            set drain $drain_of($gate)
+            tap_stripes $block $l [range 0 12 2] $tail_y
+            if {$drain eq "a"} {
+                foreach i [range 1 11 2] {
+                    via12 [stripe_x $block $l $i] $bus_y(a)
+                }
+            } else {
+                tap_stripes $block $l [range 1 11 2] $bus_y(a2)
+            }
+            if {$first($drain) eq {}} {
+                set first($drain) [stripe_x $block $l 1]
+            }
+            set last($drain) [stripe_x $block $l 11]
+            gate_bar pfet_01v8 $block $cy $w $l 1 11
+            if {$gate eq "vin"} {
+                via1_bar [finger_x $block $l 5] $line_y(vin)
+            } else {
+                via1_bar [finger_x $block $l 4] $line_y(fb)
+            }
+        }
+        hwire metal2 $first(a2) $drain_x(a2) $bus_y(a2) 0.2
+        via2 $drain_x(a2) $bus_y(a2)
+        hwire metal3 $first(a) $last(a) $bus_y(a) 0.3
+        set a_end($row_index) $last(a)
+        hwire metal2 $at(tail_x) $right_end $tail_y 0.32
+        via2 $at(tail_x) $tail_y
+
+        # gate lines out to the risers
+        set fb_side [expr {$vin_side eq "left" ? "right" : "left"}]
+        foreach gate {vin fb} side [list $vin_side $fb_side] {
+            set x $riser($side,$gate)
+            hwire metal2 [stripe_x [lindex $records 1] $l 0] $x $line_y($gate) 0.3
+            hwire metal2 [stripe_x [lindex $records 4] $l 12] $x $line_y($gate) 0.3
+            via2 $x $line_y($gate)
+            set gate_at($side,$gate) $line_y($gate)
+        }
+        set tail_at($row_index) $tail_y
+        set drain_at($row_index) [list $bus_y(a) $bus_y(a2)]
+        incr row_index
+    }
+
+    # a down the middle of the pair to the sinks, and out on metal 4 to the
+    # cascodes and C_C
+    lassign $drain_at(0) a_top a2_top
+    via3 $a_end(0) $a_top
+    hwire metal4 $a_end(0) [expr {$at(cap_x) - 6.4}] $a_top 0.4
+
+    # tail to the ring and up to the tail source
+    lassign $at(pair_ring) ring_x
+    set ring_x [expr {$ring_x + 0.3}]
+    vwire metal3 $at(tail_x) $tail_at(1) [expr {$at(tail_y) - 2.0}] 0.4
+    hwire metal2 $ring_x $at(tail_x) $tail_at(0) 0.4
+    via1 $ring_x $tail_at(0)
+    pin tail metal2 [expr {$ring_x + 0.7}] $tail_at(0)
+    pin a metal3 [expr {$at(a_x) - 0.5}] $a_top
+    pin a2 metal2 [expr {$at(a2_x) - 0.5}] $a2_top
+
+    # gates joined above the well
+    set join_y(vin) [expr {[lindex $at(pair_ring) 3] + 1.0}]
+    set join_y(fb) [expr {$join_y(vin) + 1.0}]
+    foreach gate {vin fb} {
+        vwire metal3 $riser(left,$gate) $gate_at(left,$gate) $join_y($gate) 0.4
+        vwire metal3 $riser(right,$gate) $gate_at(right,$gate) $join_y($gate) 0.4
+        via2 $riser(left,$gate) $join_y($gate)
+        via2 $riser(right,$gate) $join_y($gate)
+        hwire metal2 $riser(left,$gate) $riser(right,$gate) $join_y($gate) 0.4
+        pin $gate metal2 [expr {$x0 + 13.0}] $join_y($gate)
+    }
+}
+
+# tail current source, over the pair's tail riser
+proc tail_source {} {
+    global at
+    set w 8.0
+    set l 1.0
+    set cy $at(tail_y)
+    set record [lindex [mos_row pfet_01v8 xtail [expr {$at(pair_x) + 3.0}] $cy $w $l {7}] 0]
+    tap_stripes $record $l [range 0 7 2] [expr {$cy - 2.0}]
+    tap_stripes $record $l [range 1 7 2] [expr {$cy + 2.0}]
+    hwire metal2 $at(tail_x) [stripe_x $record $l 6] [expr {$cy - 2.0}] 0.4
+    via2 $at(tail_x) [expr {$cy - 2.0}]
+    set ring_top [expr {[lindex $at(vdd_ring) 3] - 0.3}]
+    set x_vdd [expr {[stripe_x $record $l 7] + 1.0}]
+    hwire metal2 [stripe_x $record $l 1] $x_vdd [expr {$cy + 2.0}] 0.4
+    vwire metal2 $x_vdd [expr {$cy + 2.0}] $ring_top 0.4
+    via1 $x_vdd $ring_top
+    set gate_y [gate_bar pfet_01v8 $record $cy $w $l 0 6]
+    set x [finger_x $record $l 3]
+    via1_bar $x $gate_y
+    vwire metal2 $x $gate_y [expr {$gate_y + 1.5}] 0.3
+    pin vbp metal2 $x [expr {$gate_y + 1.4}]
+
+    # n-tap above the tail, within the latch-up distance
+    set tap_y [expr {$cy + 6.2}]
+    tap_strips n [list [list [expr {[stripe_x $record $l 0] - 1.5}] [expr {$tap_y - 0.3}] \
+        [expr {$x_vdd + 0.5}] [expr {$tap_y + 0.3}]]]
+    via1 [expr {$x_vdd - 0.25}] $tap_y
+}
+
+# degenerated mirror, ABBA units of two fingers between vdd dummies
+proc mirror_pair {x0} {
+    global at
+    set w 10.0
+    set l 0.5
+    set cy $at(mirror_y)
+    set pattern {A B B A A B B A A B B A A B B A A B B A A B B A}
+    set units [concat 1 [lrepeat 24 2] 1]
+    set records [mos_row pfet_01v8 xmirror $x0 $cy $w $l $units]
+    set bus_y(m) [expr {$cy + 3.6}]
+    set bus_y(b) [expr {$cy + 1.2}]
+    set bus_y(sm) [expr {$cy - 1.2}]
+    set bus_y(sb) [expr {$cy - 3.6}]
+    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
+
+    # dummies to the vdd ring below
+    foreach k {0 25} {
+        set dummy [lindex $records $k]
+        tie_dummy pfet_01v8 $dummy $cy $w $l
+        rect metal1 [expr {[stripe_x $dummy $l 0] - 0.115}] $ring_bottom \
+            [expr {[stripe_x $dummy $l 1] + 0.115}] [expr {$cy - 5.0}]
+    }
+
+    # units with sources outside and the drain in the middle
+    foreach side $pattern k [range 1 24] {
+        set unit [lindex $records $k]
+        if {$side eq "A"} {
+            tap_stripes $unit $l {0 2} $bus_y(sm)
+            tap_stripes $unit $l {1} $bus_y(m)
+        } else {
+            tap_stripes $unit $l {0 2} $bus_y(sb)
+            tap_stripes $unit $l {1} $bus_y(b)
+        }
+    }
+    set first [lindex $records 1]
+    set last [lindex $records 24]
+    set x1 [stripe_x $first $l 0]
+    set x2 [stripe_x $last $l 2]
+    foreach net {m b} {
+        hwire metal2 [stripe_x $first $l 1] $at(${net}_x) $bus_y($net) 0.4
+        via2 $at(${net}_x) $bus_y($net)
+    }
+    hwire metal2 [expr {$x0 - 8.5}] $x2 $bus_y(sm) 0.4
+    hwire metal2 [expr {$x0 - 9.5}] $x2 $bus_y(sb) 0.4
+    pin m metal2 [expr {$x2 + 0.5}] $bus_y(m)
+    pin sm metal2 [expr {$x1 - 1.0}] $bus_y(sm)
+    pin sb metal2 [expr {$x1 - 1.0}] $bus_y(sb)
+
+    # one gate bar over every unit, tied to the diode's drain
+    set bar_y [expr {$cy + $w / 2.0 + 0.32}]
+    foreach y [list $bar_y [expr {2 * $cy - $bar_y}]] {
+        rect metal1 [expr {[finger_x $first $l 0] - 0.23}] [expr {$y - 0.13}] \
+            [expr {[finger_x $last $l 1] + 0.23}] [expr {$y + 0.13}]
+    }
+    foreach k {1 12 24} {
+        set x [stripe_x [lindex $records $k] $l 1]
+        via1_bar $x $bar_y
+        vwire metal2 $x $bus_y(m) $bar_y 0.3
+    }
+}
+
+# degeneration resistors between dummy strips, returning the mirror's left end
+proc degeneration_resistors {} {
+    global at
+    set pad_y [expr {$at(mirror_y) - 1.2}]
+    set sb_y [expr {$at(mirror_y) - 3.6}]
+    set cy [expr {$pad_y + 24.0}]
+    set top_y [expr {$cy + 24.0}]
+    set ring_top [expr {[lindex $at(vdd_ring) 3] - 0.3}]
+    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.3}]
+    set x [expr {[lindex $at(vdd_ring) 0] + 6.0}]
+    foreach name {xrdummy0 xrm xrm2 xrdummy1} {
+        device res_high_po_5p73 $name $x $cy l 46
+        set res_x($name) $x
+        vwire metal1 $x $top_y $ring_top 1.0
+        set x [expr {$x + 7.5}]
+    }
+    foreach name {xrdummy0 xrdummy1} {
+        vwire metal1 $res_x($name) $pad_y $ring_bottom 1.0
+    }
+
+    # xrm by metal 3 over xrm2, xrm2 down to the sb bus
+    set mirror_x [expr {$res_x(xrm2) + 12.5}]
+    set sm_x [expr {$mirror_x - 8.5}]
+    set sb_x [expr {$mirror_x - 9.5}]
+    set x $res_x(xrm)
+    via1 $x $pad_y
+    via2 [expr {$x + 0.5}] $pad_y
+    hwire metal2 $x [expr {$x + 0.5}] $pad_y 0.4
+    hwire metal3 [expr {$x + 0.5}] $sm_x $pad_y 0.4
+    via2 $sm_x $pad_y
+    set x $res_x(xrm2)
+    via1 [expr {$x + 1.5}] $pad_y
+    hwire metal2 [expr {$x + 1.5}] $sb_x $pad_y 0.4
+    vwire metal2 $sb_x $pad_y $sb_y 0.4
+    return $mirror_x
+}
+
+# output driver beside the mirror's b end
+proc output_driver {} {
+    global at
+    set w 10.0
+    set l 0.25
+    set cy $at(mirror_y)
+    set record [lindex [mos_row pfet_01v8 xdrv [expr {$at(m_x) + 2.0}] $cy $w $l {8}] 0]
+    set vdd_y [expr {$cy + 2.0}]
+    set vout_y [expr {$cy - 2.0}]
+    set ring_x [expr {[lindex $at(vdd_ring) 2] - 0.3}]
+    tap_stripes $record $l [range 0 8 2] $vdd_y
+    tap_stripes $record $l [range 1 7 2] $vout_y
+    hwire metal2 [stripe_x $record $l 0] $ring_x $vdd_y 0.4
+    via1 $ring_x $vdd_y
+    hwire metal2 [stripe_x $record $l 1] $at(vout_x) $vout_y 0.4
+    via2 $at(vout_x) $vout_y
+    vwire metal3 $at(vout_x) $vout_y $at(vout_y) 0.6
+    hwire metal3 $at(vout_x) [expr {$at(cap_x) - 7.9}] [lindex $at(cap_rows) 0] 0.6
+    pin vout metal3 $at(vout_x) 50.0
+
+    # gate from the b riser
+    set gate_y [gate_bar pfet_01v8 $record $cy $w $l 1 7]
+    set x [finger_x $record $l 1]
+    via1_bar $x $gate_y
+    hwire metal2 $at(b_x) $x $gate_y 0.3
+    via2 $at(b_x) $gate_y
+    return $gate_y
+}
+
+# folding sinks, two rows, vss dummies at the row ends
+proc folding_sinks {} {
+    global at
+    set w 14.0
+    set l 4.0
+    set patterns {{a2 a a2 a a a2 a a2} {a2 a a2 a a a2 a a2}}
+    set riser_x(a) $at(a_x)
+    set riser_x(a2) $at(a2_x)
+    set row 0
+    foreach cy $at(sink_rows) pattern $patterns {
+        set record [lindex [mos_row nfet_01v8 xsinks$row $at(sink_x) $cy $w $l {18}] 0]
+        set vss_y [expr {$cy + 1.5}]
+        set bus_y(a2) [expr {$cy - 4.5}]
+        set bus_y(a) [expr {$cy + 4.5}]
+        tap_stripes $record $l [concat {0 1} [range 3 15 2] {17 18}] $vss_y
+        set span(a) $riser_x(a)
+        set span(a2) $riser_x(a2)
+        foreach drain $pattern i [range 2 16 2] {
+            tap_stripes $record $l [list $i] $bus_y($drain)
+            lappend span($drain) [stripe_x $record $l $i]
+        }
+        set ring_x [expr {[lindex $at(vss_ring) 2] - 0.3}]
+        hwire metal2 [stripe_x $record $l 0] $ring_x $vss_y 0.2
+        via1 $ring_x $vss_y
+        foreach drain {a a2} {
+            set xs [lsort -real $span($drain)]
+            hwire metal2 [lindex $xs 0] [lindex $xs end] $bus_y($drain) 0.2
+            via2 $riser_x($drain) $bus_y($drain)
+            lappend bus_at($drain) $bus_y($drain)
+        }
+        tie_end_finger nfet_01v8 $record $cy $w $l left
+        tie_end_finger nfet_01v8 $record $cy $w $l right
+        set gate_y [gate_bar nfet_01v8 $record $cy $w $l 1 16]
+        set x [finger_x $record $l 1]
+        via1_bar $x $gate_y
+        hwire metal2 $at(vbn_x) $x $gate_y 0.3
+        via2 $at(vbn_x) $gate_y
+        set bar($row) $gate_y
+        incr row
+    }
+    vwire metal3 $at(vbn_x) $bar(0) $bar(1) 0.4
+    pin vbn metal3 $at(vbn_x) 20.0
+
+    # p-tap between the rows, within the latch-up distance
+    tap_strips p [list [list [expr {$at(vbn_x) + 1.5}] 18.7 [lindex $at(vss_ring) 2] 19.3]]
+
+    # risers up to the pair
+    lassign $at(pair_rows) top_y
+    vwire metal3 $riser_x(a) [lindex $bus_at(a) 0] $top_y 0.3
+    vwire metal3 $riser_x(a2) [lindex $bus_at(a2) 0] [expr {$top_y - 3.0}] 0.4
+}
+
+# cascodes, ABBAAB units of three fingers between vss dummies, in their own
+# p-tap ring beside C_C
+proc cascodes {b_gate_y} {
+    global at
+    set w 8.0
+    set l 0.3
+    set cy $at(cascode_y)
+    set x0 [expr {[lindex $at(cascode_ring) 0] + 1.6}]
+    set records [mos_row nfet_01v8 xcascode $x0 $cy $w $l {1 3 3 3 3 3 3 1}]
+    set bus_y(a) [expr {$cy + 2.4}]
+    set bus_y(a2) [expr {$cy + 0.8}]
+    set bus_y(m) [expr {$cy - 0.8}]
+    set bus_y(b) [expr {$cy - 2.4}]
+    set ring_top [expr {[lindex $at(cascode_ring) 3] - 0.3}]
+    foreach k {0 7} {
+        set dummy [lindex $records $k]
+        tie_dummy nfet_01v8 $dummy $cy $w $l
+        foreach i {0 1} {
+            vwire metal1 [stripe_x $dummy $l $i] [expr {$cy + 4.0}] $ring_top 0.23
+        }
+    }
+    foreach side {A B B A A B} k [range 1 6] {
+        set unit [lindex $records $k]
+        if {$side eq "A"} {
+            tap_stripes $unit $l {0 2} $bus_y(a)
+            tap_stripes $unit $l {1 3} $bus_y(b)
+        } else {
+            tap_stripes $unit $l {0 2} $bus_y(a2)
+            tap_stripes $unit $l {1 3} $bus_y(m)
+        }
+    }
+    set x1 [stripe_x [lindex $records 1] $l 0]
+    set x2 [stripe_x [lindex $records 6] $l 3]
+    hwire metal2 [expr {$x1 + 0.59}] $x2 $bus_y(b) 0.2
+    hwire metal2 [expr {$x1 + 0.59}] $x2 $bus_y(m) 0.2
+    hwire metal2 $x1 [expr {$x2 - 0.59}] $bus_y(a) 0.2
+    hwire metal2 $at(a2_x) [expr {$x2 - 0.59}] $bus_y(a2) 0.2
+    via2 $at(a2_x) $bus_y(a2)
+    vwire metal3 $at(a2_x) $bus_y(a2) [expr {[lindex $at(pair_rows) 0] - 3.0}] 0.4
+
+    # risers from the mirror
+    foreach net {b m} top [list $b_gate_y [expr {$at(mirror_y) + 3.6}]] {
+        via2 $at(${net}_x) $bus_y($net)
+        vwire metal3 $at(${net}_x) $bus_y($net) $top 0.4
+    }
+    pin b metal3 $at(b_x) 74.0
+
+    # a up to the metal 4 line from the pair
+    set x [expr {$x2 - 0.59}]
+    via2 $x $bus_y(a)
+    via3 $x $bus_y(a)
+
+    set first [lindex $records 1]
+    set last [lindex $records 6]
+    set bar_y [expr {$cy + $w / 2.0 + 0.275}]
+    foreach y [list $bar_y [expr {2 * $cy - $bar_y}]] {
+        rect metal1 [expr {[finger_x $first $l 0] - 0.145}] [expr {$y - 0.13}] \
+            [expr {[finger_x $last $l 2] + 0.145}] [expr {$y + 0.13}]
+    }
+    set x [finger_x $first $l 1]
+    via1_bar $x $bar_y
+    vwire metal2 $x $bar_y [expr {$bar_y + 1.2}] 0.3
+    pin vbnc metal2 $x [expr {$bar_y + 1.1}]
+}
+
+# output sink, vss dummies at its ends
+proc output_sink {} {
+    global at
+    set w 10.0
+    set l 0.5
+    set cy 9.0
+    set record [lindex [mos_row nfet_01v8 xsink_out $at(output_x) $cy $w $l {32}] 0]
+    set vss_y [expr {$cy + 2.0}]
+    set vout_y [expr {$cy - 2.0}]
+    set ring_x [expr {[lindex $at(vss_ring) 0] + 0.3}]
+    tap_stripes $record $l [concat {0 1} [range 3 29 2] {31 32}] $vss_y
+    tap_stripes $record $l [range 2 30 2] $vout_y
+    hwire metal2 $ring_x [stripe_x $record $l 32] $vss_y 0.4
+    via1 $ring_x $vss_y
+    set x [expr {[stripe_x $record $l 32] + 1.5}]
+    hwire metal2 [stripe_x $record $l 2] $x $vout_y 0.4
+    via2 $x $vout_y
+    vwire metal3 $x $vout_y $at(vout_y) 0.6
+    hwire metal3 $x $at(vout_x) $at(vout_y) 0.6
+    tie_end_finger nfet_01v8 $record $cy $w $l left
+    tie_end_finger nfet_01v8 $record $cy $w $l right
+    set gate_y [gate_bar nfet_01v8 $record $cy $w $l 1 30]
+    set x [finger_x $record $l 15]
+    via1_bar $x $gate_y
+    vwire metal2 $x $gate_y [expr {$gate_y + 1.2}] 0.3
+    pin vbo metal2 $x [expr {$gate_y + 1.1}]
+}
+
+# C_C column, bottom plates joined on metal 3 at their far edge, away from the
+# top plates, and top plates on a metal 4 strap
+proc compensation_cap {} {
+    global at
+    set cx $at(cap_x)
+    set centres $at(cap_rows)
+    set index 0
+    foreach cy $centres {
+        device cap_mim_m3_1 xcc$index $cx $cy w 14 l 14
+        incr index
+    }
+    foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
+        rect metal3 [expr {$cx + 6.93}] [expr {$lower + 7.2}] [expr {$cx + 7.93}] [expr {$upper - 7.2}]
+    }
+    vwire metal4 [expr {$cx - 6.4}] [lindex $centres 0] [lindex $centres end] 1.0
+}
+
+input_pair
+tail_source
+mirror_pair [degeneration_resistors]
+set b_gate_y [output_driver]
+folding_sinks
+cascodes $b_gate_y
+output_sink
+compensation_cap
+
+# wells and tap rings
+foreach ring {pair_ring vdd_ring} {
+    lassign $at($ring) x1 y1 x2 y2
+    rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    tap_ring n $x1 $y1 $x2 $y2
+}
+tap_ring p {*}$at(vss_ring)
+tap_ring p {*}$at(cascode_ring)
+lassign $at(cascode_ring) x1 y1 x2
+vwire metal1 [expr {$x2 - 0.3}] [expr {[lindex $at(vss_ring) 3] - 0.3}] [expr {$y1 + 0.3}] 0.6
+pin vdd metal1 60.0 [expr {[lindex $at(vdd_ring) 3] - 0.3}]
+pin vss metal1 50.0 0.3
+
+# write the cell
+writeall force
+gds write nevbuf_core.gds
+quit -noprompt

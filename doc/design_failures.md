@@ -41,3 +41,27 @@ With node A 80 mV above the sinks' V_DS,sat, the long sinks (W/L = 224/4) were c
 ## Cascode gate capacitor slowing the wake-up
 
 A 2 pF capacitor from R_c's top node to vss shortened settling at tt from 93 ns to 67 ns. The line then charged through the one-unit replica and R_c with a time constant of about 110 ns, and the wake bench at count = 1 found vout 0.61 mV (tt) and 1.16 mV (ss_cold) from its final value when ready rose, outside the 0.5 mV band, so no wake time was given. The replica now runs four units through a quarter of R_c, which keeps node A where it was and cuts the time constant to about 27 ns. The wake error at ready is then 0.07 to 0.16 mV (tt and ss_cold, schematic).
+
+## Layout rebuilt over a stale cell
+
+The second build of the core drew every route over empty devices, and both DRC decks then found via pads with no stripes under them. The script begins with `load nevbuf_core`, which read the cell that the first build had left in build/layout, together with generator cells that were no longer there. The layout recipe now deletes the old .mag and GDS files before Magic starts.
+
+## Input pair drawn at half width
+
+The first layout placed one 12-finger block in each quarter of the input pair, which gave each side 24 fingers. LVS reported W = 250.08 um for xin and xfb against 500.16 um in the schematic. Each quarter now holds a 12-finger block of each side, so every row carries four blocks (A B A B over B A B A) between its two tail dummies.
+
+## Generator gate pads below the metal 1 area rule
+
+Below l = 0.26 um the kit's MOS generator alternates the gate contacts between the top and the bottom of the fingers, and each contact has a metal 1 pad of 0.29 by 0.23 um. These pads, and those of the 0.3 um cascodes, failed met1.6 (0.083 um²) in both DRC decks, and via1 cuts on the 0.23 um stripes and bars failed Magic's one-direction enclosure rule (via.5a). Every device now has metal 1 bars over its top and bottom pads, the single-finger dummies are tied on both sides, and each via1 sits on a 0.5 um metal 1 pad along its stripe or bar.
+
+## Latch-up distance of the tail and the sinks
+
+Magic's full rules flagged the tail transistor, 22 um from the n-tap ring of the vdd well, and the inner halves of the two sink rows, more than 15 um from the p-tap ring (LU.3 and LU.2). An n-tap strip on vdd was added above the tail and a p-tap strip on vss between the sink rows.
+
+## Wires too close to the MIM top plates
+
+The vout riser first ran 1.2 um from the top plates of C_C, against the 1.34 um of capm.11, and the metal 4 line of node A met the top-plate strap 0.3 um from the edge of a plate (met4.5a). The riser now runs 3 um from the top plates, and the node A line meets the strap within the span of one plate.
+
+## Node A routes over their budget
+
+The first floorplan kept the sinks, the pair, the cascodes and C_C far apart, joined by a and a2 trunks that ran side by side for 62 um. Against the same layout with everything above metal 1 removed, the routes added 48 fF to node A, 17 fF of it to a2, where the budget is 30 fF. Magic also extracts 18 fF between the plates of each MIM unit besides the device itself, 90 fF on node A in all, which counts with the generators. The a riser now runs straight from the sink rows up through the middle of the pair, the sink rows keep the a drains off their ends, one metal 4 line takes node A from the pair over the cascodes to C_C, the buses are 0.2 um wide, and the bottom plates of C_C are joined at their far edge only. The routes now add 28.4 fF to node A, 17.6 fF to node B and 19.7 fF to the mirror node.
