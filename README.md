@@ -32,41 +32,60 @@ The amplifier is a PMOS-input folded cascode followed by a class-A common-source
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with junction areas and estimated wire loads, in the run `signoff run signoff/nevbuf.toml` of this revision. A worst figure is the worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and over the load and input values that the row names.
+The amplifier core (stage 1, the compensation and the output stage) is drawn, and every row is judged on its extraction (capacitance only), with the bias and the switches as schematic with junction areas and estimated wire loads between the blocks. The extracted figures come from `signoff run signoff/nevbuf.toml` of this revision. The schematic figures come from `signoff run signoff/nevbuf.toml --only spec` on the same circuits with the core's three blocks listed as schematic cells, run once outside CI. A worst figure is the worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and over the load and input values that the row names. The place given is that of the extracted figure.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 92.5 ns | tt | met |
-| settle_rise | at most 250 ns | 116.3 ns | ss_cold | met |
-| settle_fall | at most 250 ns | 108.5 ns | ss_cold | met |
-| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 117.8 ns | ss_cold, sample 5 | met |
-| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 144.3 ns | ss_cold, sample 22 | met |
-| ugb, 10 pF | at least 10 MHz | 13.4 MHz | ss_cold, vin = 0.65 V | met |
-| phase_margin, 2 and 20 pF | at least 55 deg | 64.9 deg | ff_hot, 20 pF, vin = 0.15 V | met |
-| gain_margin, 2 and 20 pF | at least 10 dB | 13.3 dB | ss_cold, 20 pF, vin = 0.15 V | met |
-| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.77 mV | ss_cold | met |
-| wake, count = 1 and 4 | at most 2 us | 0.815 us | ss_cold | met |
-| startup, from en and from a supply ramp | at most 0.5 us | 0.391 us | ss_cold | met |
-| power_down, clk running | at most 200 nA | 54.0 nA | ff_hot | met |
-| quiescent | at most 800 uA | 365 uA | tt | met |
-| dc_gain (stretch) | at least 75 dB | 59.4 dB | ff_hot, vin = 0.15 V | missed |
-| psrr at 100 kHz (stretch) | at least 40 dB | 62.9 dB | ss_cold | met |
-| droop_ready (own row) | 0 ns | 0 ns | every corner | met |
-| droop_vout (own row) | at most 0.5 mV | 0.129 mV | ff_hot | met |
-| power_down_clock_held (own row) | at most 200 nA | 6.4 nA | ff_hot | met |
-| model_agreement, seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not measured | | not built |
+| Row | Limit | Extracted | Schematic | Where | Status |
+|---|---|---|---|---|---|
+| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 72.2 ns | 66.2 ns | tt | met |
+| settle_rise | at most 250 ns | 108.0 ns | 98.6 ns | ss_cold | met |
+| settle_fall | at most 250 ns | 97.4 ns | 83.2 ns | ss_cold | met |
+| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 125.2 ns | 117.8 ns | ss_cold, sample 13 | met |
+| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 117.2 ns | 105.4 ns | ss_cold, sample 22 | met |
+| ugb, 10 pF | at least 10 MHz | 13.0 MHz | 13.6 MHz | ss_cold, vin = 0.65 V | met |
+| phase_margin, 2 and 20 pF | at least 55 deg | 63.5 deg | 66.1 deg | ff_hot, 20 pF, vin = 0.15 V | met |
+| gain_margin, 2 and 20 pF | at least 10 dB | 13.0 dB | 13.4 dB | ss_cold, 20 pF, vin = 0.15 V | met |
+| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.42 mV | 1.68 mV | ss_cold | met |
+| wake, count = 1 and 4 | at most 2 us | 0.815 us | 0.815 us | ss_cold | met |
+| startup, from en and from a supply ramp | at most 0.5 us | 0.397 us | 0.398 us | ss_cold | met |
+| power_down, clk running | at most 200 nA | 53.4 nA | 54.2 nA | ff_hot | met |
+| quiescent | at most 800 uA | 378 uA | 378 uA | tt | met |
+| dc_gain (stretch) | at least 75 dB | 59.4 dB | 59.4 dB | ff_hot, vin = 0.15 V | missed |
+| psrr at 100 kHz (stretch) | at least 40 dB | 62.7 dB | 62.9 dB | ss_cold | met |
+| droop_ready (own row) | 0 ns | 0 ns | 0 ns | every corner | met |
+| droop_vout (own row) | at most 0.5 mV | 0.140 mV | 0.138 mV | ff_hot | met |
+| power_down_clock_held (own row) | at most 200 nA | 4.4 nA | 6.1 nA | ff_hot | met |
+| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 13.0 MHz | | ss_cold, vin = 0.65 V | met |
+| model_agreement, seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not measured | | | not built |
 
-settle_rise at ss_cold grew from 92.9 ns to 116.3 ns (CI runs before and after, schematic) when node A was raised to clear the sinks' saturation. The Crossing runs document traces the same growth at ss and 85 C to a slow tail from the cascode gate line vbnc. The waveforms at ss_cold were not read.
+The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, outside CI) the sigma is 1.50 mV extracted and 1.54 mV on the schematic, and 1.52 and 1.49 mV over seeds 41 to 200, so the mismatch of the drawn pair scales as on the schematic.
 
-The loopgain bench prints the effective damping and natural frequency beside the loop gain. omega'n is read where the phase crosses -180 degrees, xi' comes from Eq. (13) of Aminzadeh and Lotfi, "On the Power Efficiency of Cascode Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2, with the measured g_mB and C_C, and xi from Eq. (14). From `signoff sim signoff/nevbuf.toml loopgain --corner tt` of this revision (schematic), at vin = 0.15 V:
+The loopgain bench prints the effective damping and natural frequency beside the loop gain. omega'n is read where the phase crosses -180 degrees, xi' comes from Eq. (13) of Aminzadeh and Lotfi, "On the Power Efficiency of Cascode Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2, and xi from Eq. (14). g_mB and C_C are read from node A's admittance with vout, node B and the cascode gate held at AC ground, since the extraction renumbers the devices. From `signoff run signoff/nevbuf.toml` of this revision (extracted core), at tt and vin = 0.15 V:
 
 | Load | UGB | Phase margin | Gain margin | omega'n / 2 pi | xi' | xi |
 |---|---|---|---|---|---|---|
-| 2 pF | 16.8 MHz | 82.4 deg | 18.5 dB | 207 MHz | 0.27 | 0.39 |
-| 10 pF | 17.1 MHz | 77.2 deg | 14.5 dB | 104 MHz | 0.54 | 0.59 |
-| 20 pF | 17.4 MHz | 70.5 deg | 14.1 dB | 75.9 MHz | 0.74 | 0.78 |
+| 2 pF | 16.4 MHz | 77.6 deg | 22.1 dB | not read | not read | not read |
+| 10 pF | 16.5 MHz | 73.3 deg | 16.1 dB | 92.7 MHz | 0.59 | 0.65 |
+| 20 pF | 16.4 MHz | 68.2 deg | 13.6 dB | 66.5 MHz | 0.82 | 0.87 |
+
+With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.46 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
 Rows that are not measured yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## Layout of the core
+
+![nevbuf_core layout](doc/nevbuf_core_layout.png)
+
+The core measures 137.6 um by 136.1 um (18,725 um2, nevbuf_core.area_um2 in `signoff run signoff/nevbuf_core.toml`). The vdd n-well at the top holds the two degeneration resistors between dummy strips, the interdigitated mirror with a dummy at each end, the tail and the output driver. Below it the input pair sits in its own n-well on the tail net, in common centroid over two rows of four 12-finger blocks (A B A B over B A B A) with a tail dummy at each row end. The cascodes have their own p-tap ring beside it, next to C_C's column of five MIM units on the right. The sinks, in two interdigitated rows, and the output sink fill the vss band at the bottom. In the core's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass. Antenna and density rules are not run.
+
+`make nets` prints the capacitance of the three sensitive nets from the extraction, and the share of the routes against the layout extracted with every route above metal 1 removed. It fails if a route share exceeds its budget. From `make nets` of this revision:
+
+| Net | Total | Devices alone | Routes | Route budget |
+|---|---|---|---|---|
+| node A (a) | 247.2 fF | 218.9 fF | 28.4 fF | 30 fF |
+| node B (b) | 71.2 fF | 53.7 fF | 17.6 fF | 20 fF |
+| mirror node (xstage1_m) | 104.7 fF | 85.0 fF | 19.7 fF | 30 fF |
+
+The devices' share of node A includes about 90 fF between the MIM plates.
 
 ## Ports
 
@@ -89,20 +108,21 @@ After en rises, the bias starts and raises bias_ok. The sequencer leaves reset t
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, nevbuf_core.spice (stage 1, compensation, output), nevbuf_analog.spice (core, bias, switches, wire loads) and nevbuf.spice (adds the sequencer) |
 | rtl/, flow/ | the sequencer's SystemVerilog, its Yosys script and the script that writes its kit-cell SPICE netlist |
+| layout/ | the core's Magic Tcl layout script and the script that reads its net capacitances |
 | benches/ | ngspice decks of the sign-off rows, their post scripts under benches/post/, block benches under benches/blocks/, and the crossing corners that `make crossings` runs |
 | model/ | measurement code (package nevbuf) |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits file and the pending list |
-| doc/ | design review table and design failure notes |
+| signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), their locked limits files and the pending list |
+| doc/ | design review table, design failure notes, block bench and crossing records, and the layout plot with its script |
 
 ## Running
 
-You need the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Icarus Verilog) and the SKY130 PDK in $PDK_ROOT. The sign-off command `signoff` is a tool this project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Magic, Netgen, KLayout, Icarus Verilog) and the SKY130 PDK in $PDK_ROOT. The sign-off command `signoff` is a tool this project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Set up and run the main bench at the typical corner:
 
 ```
-python3 -m pip install -r requirements.txt && make seq
+python3 -m pip install -r requirements.txt && make all
 signoff sim signoff/nevbuf.toml settle --corner tt
 ```
 
@@ -112,6 +132,6 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make test` runs pytest and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, in about 17 minutes on 8 cores, and writes build/crossings.log.
+`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds.
 
 Raw files are read with spicelib's RawRead, with checks of the declared point count, the flags and the variable table added on top, because spicelib accepts some damaged files without complaint.
