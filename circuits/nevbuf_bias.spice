@@ -28,7 +28,7 @@ xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=0.
 
 * cascode gate, replica of M_B fingers above I R_c
 * Four units at a quarter of the resistance keep node A where one unit put it and make the
-* line four times stiffer. With the 2 pF below, its time constant is about 27 ns at tt.
+* line four times stiffer, so R_c and the 2 pF below charge in about 27 ns at tt.
 xmp3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four PMOS units, 18 uA
 xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four 8/0.3 fingers of M_B at 4.5 uA each
 * R_c puts node A near 0.23 V at tt, clear of the sinks' V_DS,sat, and tracks it with temperature

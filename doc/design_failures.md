@@ -40,7 +40,7 @@ With node A 80 mV above the sinks' V_DS,sat, the long sinks (W/L = 224/4) were c
 
 ## Cascode gate capacitor slowing the wake-up
 
-A 2 pF capacitor from R_c's top node to vss shortened settling at tt from 93 ns to 67 ns. The line then charged through the one-unit replica and R_c with a time constant of about 110 ns, and the wake bench at count = 1 found vout 0.61 mV (tt) and 1.16 mV (ss_cold) from its final value when ready rose, outside the 0.5 mV band, so no wake time was given. The replica now runs four units through a quarter of R_c, which keeps node A where it was and cuts the time constant to about 27 ns. The wake error at ready is then 0.07 to 0.16 mV (tt and ss_cold, schematic).
+A 2 pF capacitor from R_c's top node to vss shortened settling at tt from 93 ns to 67 ns. The line then charged through the one-unit replica and R_c with a time constant of about 110 ns, and the wake bench at count = 1 found vout 0.61 mV (tt) and 1.16 mV (ss_cold) from its final value when ready rose, outside the 0.5 mV band, so no wake time was given. The replica now runs four units through a quarter of R_c, which keeps node A where it was and cuts R_c times the capacitance to about 27 ns at tt. The wake error at ready is then 0.07 to 0.16 mV (tt and ss_cold, schematic).
 
 ## Layout rebuilt over a stale cell
 
