@@ -15,8 +15,8 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - R1
      - At g_mB/g_mi = 4 and a node A pole of 10 GBW, node A's pole and the mirror's zero move the -180 degree point below omega'n, for 7.5 to 9.5 dB of gain margin against the 10 dB row.
      - high
-     - g_mB/g_mi of at least 6 and a node A pole of at least 20 GBW at ff_hot, mirror pole of at least 3 GBW. As built, g_mB/g_mi is 6.3 at ff_hot and 5.9 at ss_cold, the node A pole is 21.5 GBW at ff_hot, after node A was raised clear of the sinks' saturation (see the design failure notes), and the mirror pole is 3.0 GBW there. At the crossing of ss transistors with low res and cap, outside the sign-off corners, the node A pole is only 13 GBW and the gain margin 11.6 dB.
-     - The loopgain bench at every corner, 2 and 20 pF, vin = 0.15 and 0.65 V. The stage-1 block bench prints g_mB, g_mi and the node A pole. Both were run at the crossings with `make crossings`.
+     - g_mB/g_mi of at least 6 and a node A pole of at least 20 GBW at ff_hot, mirror pole of at least 3 GBW. As built, g_mB/g_mi is 6.3 at ff_hot and 5.9 at ss_cold, the node A pole is 21.5 GBW at ff_hot, after node A was raised clear of the sinks' saturation (see the design failure notes), and the mirror pole is 3.0 GBW there. At the crossing of ss transistors with low res and cap, outside the sign-off corners, the node A pole is only 13 GBW and the gain margin 11.6 dB on the schematic and 11.0 dB on the extracted core.
+     - The loopgain bench at every corner, 2 and 20 pF, vin = 0.15 and 0.65 V, on the extracted core. The stage-1 block bench prints g_mB, g_mi and the node A pole on the schematic. Both were run at the crossings with `make crossings`, and `make nets` holds the routes on node A to 30 fF.
    * - R2
      - An input pair with L of 0.5 um or more needs 1.08 V of V_SG at ss_cold, so at vin = 0.65 V the tail has no headroom. At L = 0.15 um a 250 um pair alone gives close to 2 mV of offset sigma.
      - high
@@ -65,8 +65,8 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - L1
      - The step kicks the cascode gate line vbnc through the cascodes' gate capacitance, and the line recovers through R_c in 35 to 80 ns. That tail sets the last 20 to 25 ns of settling at tt, and no planned term of the model holds it.
      - high
-     - A 2 pF MIM capacitor from R_c's top node to vss. With the one-unit replica the line then started too slowly for count = 1, so the replica runs four units through a quarter of R_c (see the design failure notes). Settling at tt fell from 88 and 93 ns to 66 and 64 ns (schematic).
-     - The settle bench at every corner and over 40 seeds. The startup, wake and droop benches at every corner after the change. The model's settle_error_pct is not built yet and is listed as pending.
+     - A 2 pF MIM capacitor from R_c's top node to vss. With the one-unit replica the line then started too slowly for count = 1, so the replica runs four units through a quarter of R_c (see the design failure notes). Settling at tt fell from 88 and 93 ns to about 66 and 64 ns (schematic).
+     - The settle bench at every corner and over 40 seeds. The startup, wake and droop benches at every corner after the change, which all held. The model's settle_error_pct is not built yet and is listed as pending.
    * - L2
      - A pair of 50 fingers a side in four quarters ends a quarter on a drain, so the end dummies share a drain diffusion on node A or A', stay in the extraction as extra PMOS, and fail LVS.
      - medium
