@@ -1,6 +1,6 @@
 # Block bench records
 
-The block benches under benches/blocks/ hold no locked rows. They are run with `signoff sim signoff/nevbuf.toml BENCH --corner CORNER` and their figures are recorded here. Every figure is from the schematic.
+The block benches under benches/blocks/ hold no locked rows. They are run with `signoff sim signoff/nevbuf.toml BENCH --corner CORNER` and their figures are recorded here. Every figure is from the schematic. The stage-1 figures come from `signoff sim signoff/nevbuf.toml stage1_op --schematic` on the circuits of the README's results table, since the bench reads device parameters that the extracted core renumbers.
 
 ## First stage (stage1_op)
 
@@ -9,22 +9,22 @@ The bench biases the whole analog macro as a unity-gain buffer and reads stage 1
 | Figure | ss_cold, vin = 0.65 V | ff_hot, vin = 0.15 V | tt, vin = 0.15 V |
 |---|---|---|---|
 | g_mi (uS) | 200 | 273 | 230 |
-| g_mB, g_m + g_mb (uS) | 1184 | 1709 | 1419 |
-| g_mB / g_mi | 5.92 | 6.27 | 6.16 |
-| pair \|V_GS\| (V) | 0.710 | 0.339 | 0.532 |
-| tail V_SD (V) | 0.260 | 1.491 | 1.118 |
-| tail margin (V) | 0.165 | 1.330 | 0.990 |
-| node A (V) | 0.174 | 0.296 | 0.234 |
-| sink margin (V) | 0.102 | 0.157 | 0.130 |
-| cascode margin (V) | 0.274 | 0.750 | 0.529 |
-| pair margin (V) | 1.149 | 0.137 | 0.401 |
+| g_mB, g_m + g_mb (uS) | 1185 | 1710 | 1420 |
+| g_mB / g_mi | 5.93 | 6.28 | 6.17 |
+| pair \|V_GS\| (V) | 0.710 | 0.340 | 0.533 |
+| tail V_SD (V) | 0.260 | 1.490 | 1.117 |
+| tail margin (V) | 0.164 | 1.328 | 0.990 |
+| node A (V) | 0.179 | 0.305 | 0.241 |
+| sink margin (V) | 0.108 | 0.165 | 0.137 |
+| cascode margin (V) | 0.268 | 0.741 | 0.522 |
+| pair margin (V) | 1.144 | 0.130 | 0.395 |
 | output sink margin at vout = vin (V) | 0.605 | 0.070 | 0.088 |
-| C_A (pF) | 0.70 | 0.51 | 0.59 |
-| node A pole (MHz) | 268 | 531 | 385 |
+| C_A (pF) | 0.67 | 0.50 | 0.57 |
+| node A pole (MHz) | 281 | 547 | 399 |
 | mirror node capacitance (pF) | 0.60 | 0.55 | 0.58 |
 | mirror pole (MHz) | 54 | 75 | 63 |
 
-GBW = g_mi / C_C is 24.6 MHz at ff_hot (C_C at its low corner, 1.76 pF), so the node A pole lies at 21.5 GBW there and meets the plan's budget of at least 20 GBW. At tt it is 21 GBW and at ss_cold 18 GBW. The mirror pole, the mirror node's conductance at 1 kHz over its capacitance at 100 MHz, lies at 3.0 GBW at ff_hot, 3.4 GBW at tt and 3.7 GBW at ss_cold, just at the plan's budget of 3 GBW. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.1 to 0.16 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance (at the first cut it read 4.5 pF at 1 MHz and a flat 0.8 pF above 40 MHz), so C_A is read at 100 MHz, close to the pole itself.
+GBW = g_mi / C_C is 24.6 MHz at ff_hot (C_C at its low corner, 1.76 pF, on the schematic), so the node A pole lies at 22 GBW there and meets the plan's budget of at least 20 GBW. At tt it is 22 GBW and at ss_cold 20 GBW. The mirror pole, the mirror node's conductance at 1 kHz over its capacitance at 100 MHz, lies at 3.0 GBW at ff_hot, 3.5 GBW at tt and 3.9 GBW at ss_cold, just at the plan's budget of 3 GBW. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.1 to 0.17 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance (at the first cut it read 4.5 pF at 1 MHz and a flat 0.8 pF above 40 MHz), so C_A is read at 100 MHz, close to the pole itself.
 
 ## Power-down switches (pdsw)
 

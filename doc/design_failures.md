@@ -65,3 +65,7 @@ The vout riser first ran 1.2 um from the top plates of C_C, against the 1.34 um 
 ## Node A routes over their budget
 
 The first floorplan kept the sinks, the pair, the cascodes and C_C far apart, joined by a and a2 trunks that ran side by side for 62 um. Against the same layout with everything above metal 1 removed, the routes added 48 fF to node A, 17 fF of it to a2, where the budget is 30 fF. Magic also extracts 18 fF between the plates of each MIM unit besides the device itself, 90 fF on node A in all, which counts with the generators. The a riser now runs straight from the sink rows up through the middle of the pair, the sink rows keep the a drains off their ends, one metal 4 line takes node A from the pair over the cascodes to C_C, the buses are 0.2 um wide, and the bottom plates of C_C are joined at their far edge only. The routes now add 28.4 fF to node A, 17.6 fF to node B and 19.7 fF to the mirror node.
+
+## Loop gain at 2 pF without a -180 degree crossing
+
+Once the cascode gate line was stiffened, the loopgain runs with 2 pF stopped giving figures at every corner, because the phase stayed above -180 degrees up to the 2 GHz end of the sweep and the post script treated that as an error. Extended to 20 GHz, the crossing lay near 5.6 GHz, where omega'n and xi' mean nothing. The crossing near 207 MHz that the 2 pF runs had shown before went with the soft line. The post script now prints the margins at such a load and says that omega'n, xi' and xi are not read there.
