@@ -9,7 +9,7 @@ YOSYS ?= yosys
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all seq layout nets test pytest signoff crossings clean
+.PHONY: all seq layout nets test pytest signoff crossings plots clean
 
 all: seq layout
 
@@ -81,6 +81,10 @@ crossings: all
 	    tail -n 3 build/crossings.log; \
 	  done; \
 	done; exit $$status
+
+# datasheet curves from runs of the sign-off command, outside CI; the PNG files are committed
+plots: all
+	$(PYTHON) doc/plot_curves.py
 
 clean:
 	rm -rf build

@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
 vrel relsrc 0 {vdd}
-rrel relsrc release_raw 1k
-rrdy release_raw ready_raw 1k
+rrel relsrc unclamp_raw 1k
+rrdy unclamp_raw ready_raw 1k
 rseq vdd_seq 0 1meg
 crst rst_n 0 5f
 
@@ -35,7 +35,7 @@ vhold hold 0 0
 choldb xdut.b 0 1e-18
 choldc xdut.vbnc 0 1e-18
 
-xdut vdd 0 vin lx ly en ready vdd_seq rst_n release_raw ready_raw nevbuf_analog
+xdut vdd 0 vin lx ly en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload ly 0 {cload}
 cready ready 0 50f
 

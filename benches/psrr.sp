@@ -15,15 +15,15 @@ vdd vdd 0 dc {vdd} ac 1
 ven enable 0 {vdd}
 ren enable en 1k
 vrel relsrc 0 {vdd}
-rrel relsrc release_raw 1k
-rrdy release_raw ready_raw 1k
+rrel relsrc unclamp_raw 1k
+rrdy unclamp_raw ready_raw 1k
 rseq vdd_seq 0 1meg
 
 * DAC source, 2 kOhm
 vsrc src 0 0.4
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n release_raw ready_raw nevbuf_analog
+xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
 .control

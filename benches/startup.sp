@@ -15,7 +15,7 @@ nevbuf bias start-up from enable and from a supply ramp
 vdd vdd 0 pwl(0 {vstart} 10n {vstart} 1.01u {vdd})
 ven enable 0 pwl(0 0 {ten} {elevel*vdd} {ten+2e-9} {vdd})
 ren enable en 1k
-rrel release_raw 0 1meg
+rrel unclamp_raw 0 1meg
 rrdy ready_raw 0 1meg
 rseq vdd_seq 0 1meg
 crst rst_n 0 5f
@@ -24,7 +24,7 @@ crst rst_n 0 5f
 vsrc src 0 0.4
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n release_raw ready_raw nevbuf_analog
+xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
 .options reltol=1e-4

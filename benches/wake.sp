@@ -39,15 +39,15 @@ cready ready 0 50f
 
 .options reltol=1e-4
 .control
-save v(en) v(ready) v(vout) v(vdd)
+save v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
 tran 0.5n 3.5u
-write wake_n1.raw v(en) v(ready) v(vout) v(vdd)
+write wake_n1.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
 
 * count = 4
 alterparam bit0=0
 alterparam bit2=1
 reset
 tran 0.5n 3.5u
-write wake_n4.raw v(en) v(ready) v(vout) v(vdd)
+write wake_n4.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
 .endc
 .end

@@ -1,9 +1,9 @@
 * nevbuf analog macro
 
-.subckt nevbuf_analog vdd vss vin fb vout en ready vdd_seq rst_n release_raw ready_raw
+.subckt nevbuf_analog vdd vss vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw
 xbias vdd vss en vbp vbn vbnc vbo bias_ok nevbuf_bias
 xcore vdd vss vin fb vout vbp vbn vbnc vbo b nevbuf_core
-xpdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n release_raw ready_raw ready nevbuf_pdsw
+xpdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n unclamp_raw ready_raw ready nevbuf_pdsw
 
 * estimated wire loads between the blocks
 * About 0.2 fF/um of metal 2, from the core's edge to the bias, the switches and the pins. The

@@ -1,6 +1,6 @@
 * nevbuf power-down switches
 
-.subckt nevbuf_pdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n release_raw ready_raw ready
+.subckt nevbuf_pdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n unclamp_raw ready_raw ready
 
 * invert en
 Xen_n_dn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; L 0.18 leaks a tenth of L 0.15
@@ -28,20 +28,20 @@ Xdecap4 vdd_seq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as decap1
 Xdecap5 vdd_seq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as decap1
 Xdecap6 vdd_seq vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as decap1
 
-* isolate release
+* isolate unclamp
 * The en device sits in series with the floating input's NMOS, so no crowbar flows while en is low.
-Xrelease_n_en release_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gate in about 1 ns
-Xrelease_n_raw release_n release_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as release_n_en
-Xrelease_n_top release_n release_raw release_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the minimum
-Xrelease_n_bot release_stack en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as release_n_top
-Xrelease_dn release release_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pull-up gate only
-Xrelease_up release release_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as release_dn
+Xclamp_on_en clamp_on en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clamp gate in about 1 ns
+Xclamp_on_raw clamp_on unclamp_raw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as clamp_on_en
+Xclamp_on_top clamp_on unclamp_raw clamp_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair at twice the minimum
+Xclamp_on_bot clamp_stack en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as clamp_on_top
+Xunclamp_dn unclamp clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pull-up gate only
+Xunclamp_up unclamp clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as unclamp_dn
 
 * clamp vout
-Xclamp vout release_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 pF to 1 mV in about 150 ns; L 0.5 leaks pA at 0.65 V
+Xclamp vout clamp_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 pF to 1 mV in about 150 ns; L 0.5 leaks pA at 0.65 V
 
 * pull up b
-Xpull_up b release vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds 60 uA within 31 mV with 5 fF on b; L 0.15 would leak 30 nA into b
+Xpull_up b unclamp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds 60 uA within 31 mV with 5 fF on b; L 0.15 would leak 30 nA into b
 
 * isolate and drive ready
 Xready_n_en ready_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output stage

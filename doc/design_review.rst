@@ -66,7 +66,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - The step kicks the cascode gate line vbnc through the cascodes' gate capacitance, and the line recovers through R_c in 35 to 80 ns. That tail sets the last 20 to 25 ns of settling at tt, and no planned term of the model holds it.
      - high
      - A 2 pF MIM capacitor from R_c's top node to vss. With the one-unit replica the line then started too slowly for count = 1, so the replica runs four units through a quarter of R_c (see the design failure notes). Settling at tt fell from 88 and 93 ns to about 66 and 64 ns (schematic).
-     - The settle bench at every corner and over 40 seeds. The startup, wake and droop benches at every corner after the change, which all held. The model's settle_error_pct is not built yet and is listed as pending.
+     - The settle bench at every corner and over 40 seeds. The startup, wake and droop benches at every corner after the change, which all held. The model bench's settle_error_pct (row model_agreement), 11.0% at tt on the extracted core, where the model gives 80.1 ns against the transistors' 72.2 ns.
    * - L2
      - A pair of 50 fingers a side in four quarters ends a quarter on a drain, so the end dummies share a drain diffusion on node A or A', stay in the extraction as extra PMOS, and fail LVS.
      - medium
@@ -76,4 +76,4 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - An Icarus reset test that holds rst_n low from time 0 with a declaration initialiser makes no event, so the flops never see their reset edge and release and ready stay unknown when rst_n rises before the first clock edge.
      - medium
      - The reset test drives rst_n low by an assignment at time 0.
-     - The reset test (row seq_reset) is not built yet and is listed as pending.
+     - The reset test (row seq_reset), 0 unknowns over 252 samples. With rst_n held by a declaration initialiser instead, unclamp and ready stay unknown when rst_n rises before the first clock edge, as the review found.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 TOP = "nevbuf_seq"
 SUBCKT_PORTS = ["clk", "rst_n", "count0", "count1", "count2", "count3",
-                "release", "ready", "vdd_seq", "vss"]
+                "unclamp", "ready", "vdd_seq", "vss"]
 SUPPLY_PINS = {"VPWR": "vdd_seq", "VPB": "vdd_seq", "VGND": "vss", "VNB": "vss"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 

@@ -6,7 +6,7 @@ module nevbuf_seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] count,
-  output logic       \release ,
+  output logic       unclamp,
   output logic       ready
 );
 
@@ -57,7 +57,7 @@ module nevbuf_seq (
     end
   end
 
-  assign \release = release_q;
-  assign ready    = ready_q;
+  assign unclamp = release_q;
+  assign ready   = ready_q;
 
 endmodule

@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vprobe_supply probe_vdd 0 {vdd}
 
 * block under test
-Xpdsw vdd 0 en bias_ok vbn vout b vdd_seq rst_n release_raw ready_raw ready nevbuf_pdsw
+Xpdsw vdd 0 en bias_ok vbn vout b vdd_seq rst_n unclamp_raw ready_raw ready nevbuf_pdsw
 
 * drive the logic inputs through their source impedance
 Ven en_src 0 PWL(0 {vdd} 104u {vdd} 104.002u 0 202u 0 202.002u {vdd})
@@ -30,9 +30,9 @@ Rready ready_src ready_drive 1k
 * float the sequencer outputs while its domain is off
 * The switches open as en falls and close again at mid-rail for the crowbar check.
 Vconnect connect 0 PWL(0 1 104u 1 104.002u 0 197u 0 197.002u 1)
-Srelease release_drive release_raw connect 0 bench_switch
+Srelease release_drive unclamp_raw connect 0 bench_switch
 Sready ready_drive ready_raw connect 0 bench_switch
-Rrelease_float release_raw 0 100meg
+Rrelease_float unclamp_raw 0 100meg
 Rready_float ready_raw 0 100meg
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -75,7 +75,7 @@ Rprobe_seq probe_seq 0 1meg
 .control
 set num_threads=1
 save v(vdd) v(en) v(bias_ok) v(rst_n) v(vout) v(b) v(vdd_seq) v(ready) v(ready_far) v(ready_raw)
-+ v(xpdsw.release) i(Vdd) i(Vsink_meter) i(Vprobe_vout) i(Vprobe_b)
++ v(xpdsw.unclamp) i(Vdd) i(Vsink_meter) i(Vprobe_vout) i(Vprobe_b)
 
 * measure the capacitance that the switches add to vout and b
 echo "pdsw: ac at 1 MHz"
@@ -112,7 +112,7 @@ let ready_rise_ns = (t_ready_rise - t_ready_raw_rise) * 1e9
 * time the clamp from release low to vout under 1 mV
 let t_release_fall = -1
 let t_vout_clamped = -1
-meas tran t_release_fall when v(xpdsw.release)=half fall=1 td=1.9u
+meas tran t_release_fall when v(xpdsw.unclamp)=half fall=1 td=1.9u
 meas tran t_vout_clamped when v(vout)=1m fall=1 td=1.9u
 let clamp_ns = (t_vout_clamped - t_release_fall) * 1e9
 
@@ -170,7 +170,7 @@ let t_en_release_fall = -1
 meas tran t_en_fall when v(en)=half fall=1 td=103.9u
 meas tran t_en_rst_fall when v(rst_n)=half fall=1 td=103.9u
 meas tran t_en_ready_fall when v(ready_far)=half fall=1 td=103.9u
-meas tran t_en_release_fall when v(xpdsw.release)=half fall=1 td=103.9u
+meas tran t_en_release_fall when v(xpdsw.unclamp)=half fall=1 td=103.9u
 let rst_n_fall_en_ns = (t_en_rst_fall - t_en_fall) * 1e9
 let ready_fall_en_ns = (t_en_ready_fall - t_en_fall) * 1e9
 let release_fall_en_ns = (t_en_release_fall - t_en_fall) * 1e9
@@ -186,7 +186,7 @@ let vdd_seq_off_v = -1
 let vout_off = -1
 meas tran idd_off avg i(Vdd) from=195u to=196u
 meas tran ready_off_v max v(ready) from=195u to=196u
-meas tran release_off_v max v(xpdsw.release) from=195u to=196u
+meas tran release_off_v max v(xpdsw.unclamp) from=195u to=196u
 meas tran rst_n_off_v max v(rst_n) from=195u to=196u
 meas tran vdd_seq_off_v max v(vdd_seq) from=195u to=196u
 meas tran vout_off max v(vout) from=195u to=196u

@@ -31,8 +31,8 @@ Rc10 tie_hi c1_0 10k
 Rc11 c1_1 0 10k
 Rc12 c1_2 0 10k
 Rc13 c1_3 0 10k
-Xn1 clk_n1 rst_n1 c1_0 c1_1 c1_2 c1_3 release_n1 ready_n1 vdd_n1 0 nevbuf_seq
-Crel1 release_n1 0 10f
+Xn1 clk_n1 rst_n1 c1_0 c1_1 c1_2 c1_3 unclamp_n1 ready_n1 vdd_n1 0 nevbuf_seq
+Crel1 unclamp_n1 0 10f
 Crdy1 ready_n1 0 10f
 
 * count = 4, held in reset until 1.1 us for the reset current
@@ -40,8 +40,8 @@ Rc40 c4_0 0 10k
 Rc41 c4_1 0 10k
 Rc42 tie_hi c4_2 10k
 Rc43 c4_3 0 10k
-Xn4 clk_n4 rst_n4 c4_0 c4_1 c4_2 c4_3 release_n4 ready_n4 vdd_n4 0 nevbuf_seq
-Crel4 release_n4 0 10f
+Xn4 clk_n4 rst_n4 c4_0 c4_1 c4_2 c4_3 unclamp_n4 ready_n4 vdd_n4 0 nevbuf_seq
+Crel4 unclamp_n4 0 10f
 Crdy4 ready_n4 0 10f
 
 * count = 0, which reads as 16
@@ -49,13 +49,13 @@ Rc160 c16_0 0 10k
 Rc161 c16_1 0 10k
 Rc162 c16_2 0 10k
 Rc163 c16_3 0 10k
-Xn16 clk_n16 rst_n16 c16_0 c16_1 c16_2 c16_3 release_n16 ready_n16 vdd_n16 0 nevbuf_seq
-Crel16 release_n16 0 10f
+Xn16 clk_n16 rst_n16 c16_0 c16_1 c16_2 c16_3 unclamp_n16 ready_n16 vdd_n16 0 nevbuf_seq
+Crel16 unclamp_n16 0 10f
 Crdy16 ready_n16 0 10f
 
 .control
 set num_threads=1
-save v(rst_n1) v(rst_n4) v(release_n1) v(ready_n1) v(release_n4) v(ready_n4) v(release_n16) v(ready_n16) i(Vdd1) i(Vdd4)
+save v(rst_n1) v(rst_n4) v(unclamp_n1) v(ready_n1) v(unclamp_n4) v(ready_n4) v(unclamp_n16) v(ready_n16) i(Vdd1) i(Vdd4)
 tran 1n 1850n
 
 * stop if the transient ended early
@@ -71,26 +71,26 @@ let period = 62.5e-9
 let half = 0.9
 let t_rst_early = -1
 let t_rst_late = -1
-let t_release_n1 = -1
+let t_unclamp_n1 = -1
 let t_ready_n1 = -1
-let t_release_n4 = -1
+let t_unclamp_n4 = -1
 let t_ready_n4 = -1
-let t_release_n16 = -1
+let t_unclamp_n16 = -1
 let t_ready_n16 = -1
 let idd_reset = 1
 let idd_on = 1
 meas tran t_rst_early when v(rst_n1)=half rise=1
 meas tran t_rst_late when v(rst_n4)=half rise=1
-meas tran t_release_n1 when v(release_n1)=half rise=1
+meas tran t_unclamp_n1 when v(unclamp_n1)=half rise=1
 meas tran t_ready_n1 when v(ready_n1)=half rise=1
-meas tran t_release_n4 when v(release_n4)=half rise=1
+meas tran t_unclamp_n4 when v(unclamp_n4)=half rise=1
 meas tran t_ready_n4 when v(ready_n4)=half rise=1
-meas tran t_release_n16 when v(release_n16)=half rise=1
+meas tran t_unclamp_n16 when v(unclamp_n16)=half rise=1
 meas tran t_ready_n16 when v(ready_n16)=half rise=1
 
 * stop on any edge that was not found
 let earliest = t_rst_early
-foreach edge t_rst_late t_release_n1 t_ready_n1 t_release_n4 t_ready_n4 t_release_n16 t_ready_n16
+foreach edge t_rst_late t_unclamp_n1 t_ready_n1 t_unclamp_n4 t_ready_n4 t_unclamp_n16 t_ready_n16
   if $edge < earliest
     let earliest = $edge
   end
@@ -102,11 +102,11 @@ end
 
 * count cycles from the reset release
 * Each rst_n crosses mid-supply 35 ns before a clock edge, so rounding up counts the edges.
-let release_cycles_N1 = ceil((t_release_n1 - t_rst_early) / period)
+let release_cycles_N1 = ceil((t_unclamp_n1 - t_rst_early) / period)
 let ready_cycles_N1 = ceil((t_ready_n1 - t_rst_early) / period)
-let release_cycles_N4 = ceil((t_release_n4 - t_rst_late) / period)
+let release_cycles_N4 = ceil((t_unclamp_n4 - t_rst_late) / period)
 let ready_cycles_N4 = ceil((t_ready_n4 - t_rst_late) / period)
-let release_cycles_N16 = ceil((t_release_n16 - t_rst_early) / period)
+let release_cycles_N16 = ceil((t_unclamp_n16 - t_rst_early) / period)
 let ready_cycles_N16 = ceil((t_ready_n16 - t_rst_early) / period)
 
 * average the supply over 16 periods, in reset (count = 4) and with ready high (count = 1)

@@ -1,0 +1,12 @@
+#!/usr/bin/env python3
+"""nevbuf model bench"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from nevbuf.model_bench import main  # noqa: E402
+
+if __name__ == "__main__":
+    sys.exit(main())

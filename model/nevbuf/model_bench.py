@@ -1,0 +1,587 @@
+"""nevbuf model against the transistors"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from . import model  # noqa: E402
+from .figures import read_figure  # noqa: E402
+from .measure import MeasureError, loop_margins, settling, slew_rate, tian_loop_gain  # noqa: E402
+from .ngspice import Setup, SimulationError, run  # noqa: E402
+from .noise import NoiseError, run_noise  # noqa: E402
+from .rawfile import RawFileError, read_raw  # noqa: E402
+
+# settle edges, as in the settle bench
+RISE_AT, FALL_AT, END = 0.2e-6, 1.2e-6, 2.2e-6
+EDGE = 2e-9
+LOW, HIGH = 0.15, 0.65
+CLOAD = 10e-12
+LOADS = (2e-12, 10e-12, 20e-12)
+
+SOURCES = """* supply, enabled and released
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+vrel relsrc 0 {vdd}
+rrel relsrc unclamp_raw 1k
+rrdy unclamp_raw ready_raw 1k
+rseq vdd_seq 0 1meg
+crst rst_n 0 5f
+cready ready 0 50f
+"""
+
+
+def progress(message: str) -> None:
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def emit(name: str, value: float) -> None:
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# devices of the core by role
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    area: float
+
+    @property
+    def inner(self) -> str:
+        return f"@m.{self.path}.msky130_fd_pr__{self.kind}_01v8"
+
+
+def _cards(text: str) -> list[str]:
+    cards: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append(line.strip())
+    return cards
+
+
+def _subckts(text: str) -> dict[str, tuple[list[str], list[str]]]:
+    subckts: dict[str, tuple[list[str], list[str]]] = {}
+    name = None
+    for card in _cards(text):
+        words = card.split()
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            subckts[name] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            subckts[name][1].append(card.lower())
+    return subckts
+
+
+def core_devices(netlist: Path, top: str = "nevbuf_core", prefix: str = "xdut.xcore"):
+    """MOSFETs of the core, flattened, with nets named as in the extraction."""
+    subckts = _subckts(netlist.read_text())
+    if top not in subckts:
+        raise MeasureError(f"{netlist} has no .subckt {top}")
+    devices: list[Device] = []
+
+    def walk(name: str, path: str, nets: dict[str, str], inner: str):
+        for card in subckts[name][1]:
+            words = card.split()
+            if not words[0].startswith("x"):
+                continue
+            terminals = [w for w in words[1:] if "=" not in w]
+            cell = terminals.pop()
+            mapped = [nets.get(t, f"{inner}{t}") for t in terminals]
+            instance = f"{path}.{words[0]}"
+            if cell in subckts:
+                ports = subckts[cell][0]
+                walk(cell, instance, dict(zip(ports, mapped)), f"{inner}{words[0][0:]}_")
+                continue
+            kind = re.fullmatch(r"sky130_fd_pr__([np]fet)_01v8", cell)
+            if not kind:
+                continue
+            values = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            area = float(values["w"]) * float(values["l"])
+            devices.append(Device(instance, kind.group(1), *mapped[:3], area))
+
+    ports = subckts[top][0]
+    walk(top, prefix, {port: port for port in ports}, "")
+    return devices
+
+
+ROLES = {
+    "pair": lambda d: d.kind == "pfet" and d.gate == "vin" and d.drain != d.source,
+    "tail": lambda d: d.kind == "pfet" and d.gate == "vbp",
+    "sink": lambda d: d.kind == "nfet" and d.gate == "vbn" and "a" in (d.drain, d.source),
+    "cascode": lambda d: d.kind == "nfet" and d.gate == "vbnc" and "a" in (d.drain, d.source),
+    "mirror": lambda d: (d.kind == "pfet" and d.gate == "xstage1_m"
+                         and "b" in (d.drain, d.source)),
+    "driver": lambda d: d.kind == "pfet" and d.gate == "b",
+    "output_sink": lambda d: d.kind == "nfet" and d.gate == "vbo",
+}
+
+
+def roles(devices: list[Device]) -> dict[str, list[Device]]:
+    grouped = {role: [d for d in devices if test(d)] for role, test in ROLES.items()}
+    empty = [role for role, members in grouped.items() if not members]
+    if empty:
+        raise MeasureError(f"no device of the core found for {', '.join(empty)}")
+    return grouped
+
+
+# block bench: operating point and node admittances
+
+def parameter_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[str, str],
+                   vin: float) -> str:
+    """Operating point, device currents and the small-signal figures of the model."""
+    sums = []
+    for role, members in grouped.items():
+        sums += [f"let id_{role} = 0", f"let gm_{role} = 0"]
+        for device in members:
+            sums.append(f"let id_{role} = id_{role} + abs({device.inner}[id])")
+            sums.append(f"let gm_{role} = gm_{role} + {device.inner}[gm]")
+        sums += [f"let scaled = 1e6*id_{role}", f'echo "id_{role}_ua = $&scaled"',
+                 f"let scaled = 1e6*gm_{role}", f'echo "gm_{role}_us = $&scaled"']
+    sums.append("let gds_sink = 0")
+    for device in grouped["output_sink"]:
+        sums.append(f"let gds_sink = gds_sink + {device.inner}[gds]")
+    sums.append('echo "gds_output_sink_s = $&gds_sink"')
+    first_mirror = grouped["mirror"][0].inner
+    sums += [f"let vdsat = abs({first_mirror}[vdsat])", 'echo "mirror_vdsat_v = $&vdsat"']
+    sums_text = "\n".join(sums)
+    a2, mirror, sb, tail = nodes["a2"], nodes["m"], nodes["sb"], nodes["tail"]
+    output_points = "\n".join(
+        f"ac lin 1 {point} {point}\n"
+        f"let cout = imag(1/v(vout))/(2*pi*{point}) - $cc_value - {CLOAD}\n"
+        f'echo "cout_{point}_f = $&cout"' for point in ("1meg", "30meg", "300meg"))
+    return f"""nevbuf model block bench, vin = {vin}
+{setup.includes()}
+.param vdd={setup.vdd}
+
+{SOURCES}
+* DAC source, 2 kOhm
+vsrc src 0 dc {vin} ac 0
+rsrc src vin 2k
+
+* feedback closed at DC and opened for AC by the hold on fb
+lfb vout fb 1meg
+cfb fb 0 1e-18
+
+* probes and AC holds, idle until each reading
+ia 0 xdut.xcore.a dc 0 ac 0
+ia2 0 xdut.xcore.{a2} dc 0 ac 0
+ib 0 xdut.b dc 0 ac 0
+im 0 xdut.xcore.{mirror} dc 0 ac 0
+io 0 vout dc 0 ac 0
+it 0 xdut.xcore.{tail} dc 0 ac 0
+cha xdut.xcore.a ha 1e-18
+cht xdut.xcore.{tail} ht 1e-18
+vht ht 0 0
+vha ha 0 0
+chb xdut.b 0 1e-18
+chm xdut.xcore.{mirror} 0 1e-18
+cho vout ho 1e-18
+vho ho 0 0
+chc xdut.vbnc 0 1e-18
+
+xdut vdd 0 vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+cload vout 0 {CLOAD}
+
+.options reltol=1e-4
+.control
+op
+{sums_text}
+let v_sb = v(xdut.xcore.{sb})
+let r_mirror = (v(vdd) - v_sb)/id_mirror
+echo "r_mirror_ohm = $&r_mirror"
+let v_out = v(vout)
+echo "vout_v = $&v_out"
+let headroom = v_sb - v(xdut.b) - vdsat
+echo "b_headroom_v = $&headroom"
+
+* g_mi: input device current into held node A
+alter @vsrc[acmag] = 1
+alter cfb = 1
+alter cha = 1
+alter chb = 1
+alter cho = 1
+alter chc = 1
+ac lin 1 1k 1k
+let gmi = 2*abs(i(vha))/abs(v(vin))
+echo "gmi_s = $&gmi"
+alter @vsrc[acmag] = 0
+
+* g_mB, C_A and C_C from node A with the output, node B and the cascode gate held
+alter cha = 1e-18
+alter @ia[acmag] = 1
+ac lin 1 1k 1k
+let gmb = real(1/v(xdut.xcore.a))
+echo "gmb_s = $&gmb"
+ac lin 1 10meg 10meg
+let cc = abs(imag(i(vho)/v(xdut.xcore.a)))/(2*pi*1e7)
+echo "cc_f = $&cc"
+set cc_value = $&cc
+ac lin 1 100meg 100meg
+let ca = imag(1/v(xdut.xcore.a))/(2*pi*1e8) - $cc_value
+echo "ca_f = $&ca"
+alter @ia[acmag] = 0
+
+* node A' with the mirror node held
+alter chm = 1
+alter @ia2[acmag] = 1
+ac lin 1 1k 1k
+let gmb2 = real(1/v(xdut.xcore.{a2}))
+echo "gmb2_s = $&gmb2"
+ac lin 1 100meg 100meg
+let ca2 = imag(1/v(xdut.xcore.{a2}))/(2*pi*1e8)
+echo "ca2_f = $&ca2"
+alter @ia2[acmag] = 0
+alter chm = 1e-18
+
+* mirror node with node B held
+alter @im[acmag] = 1
+ac lin 1 1k 1k
+let gmm = real(1/v(xdut.xcore.{mirror}))
+echo "gmm_s = $&gmm"
+ac lin 1 10meg 10meg
+let cm = imag(1/v(xdut.xcore.{mirror}))/(2*pi*1e7)
+echo "cm_f = $&cm"
+alter @im[acmag] = 0
+
+* node B: g_mL into the held output, R_oB with node A free, C_B with it held
+alter chb = 1e-18
+alter @ib[acmag] = 1
+ac lin 1 1k 1k
+let gb = real(1/v(xdut.b))
+let gml = abs(i(vho))/abs(v(xdut.b))
+echo "gb_s = $&gb"
+echo "gml_s = $&gml"
+alter cha = 1
+ac lin 1 10meg 10meg
+let cb = imag(1/v(xdut.b))/(2*pi*1e7)
+echo "cb_f = $&cb"
+let cbo = imag(i(vho)/v(xdut.b))/(2*pi*1e7)
+echo "cbo_f = $&cbo"
+alter @ib[acmag] = 0
+
+* output node with node B and node A held, at three frequencies for the sink's gate line
+alter chb = 1
+alter cho = 1e-18
+alter @io[acmag] = 1
+ac lin 1 1k 1k
+let gl = real(1/v(vout))
+echo "gl_s = $&gl"
+{output_points}
+alter @io[acmag] = 0
+
+* gate to tail of the input device, with the tail held
+alter cht = 1
+alter @vsrc[acmag] = 1
+ac lin 1 10meg 10meg
+let cgs = abs(imag(i(vht)/v(vin)))/(2*pi*1e7)
+echo "cgs_f = $&cgs"
+alter @vsrc[acmag] = 0
+alter cht = 1e-18
+
+* tail node with vin and fb at AC ground
+alter @it[acmag] = 1
+ac lin 1 10meg 10meg
+let ctail = imag(1/v(xdut.xcore.{tail}))/(2*pi*1e7)
+echo "ctail_f = $&ctail"
+.endc
+.end
+"""
+
+
+def read_parameters(log_path: Path, cload: float = CLOAD):
+    names = ["gmi_s", "gmb_s", "gmb2_s", "gml_s", "gmm_s", "gb_s", "gl_s", "ca_f", "ca2_f",
+             "cb_f", "cbo_f", "cm_f", "cc_f", "ctail_f", "cgs_f", "cout_1meg_f", "cout_30meg_f", "cout_300meg_f",
+             "id_tail_ua", "id_output_sink_ua", "id_driver_ua", "id_cascode_ua", "id_sink_ua",
+             "id_pair_ua", "id_mirror_ua", "gm_pair_us", "gm_sink_us", "gm_mirror_us",
+             "r_mirror_ohm", "vout_v", "b_headroom_v", "mirror_vdsat_v", "gds_output_sink_s"]
+    figures = {name: read_figure(log_path, name) for name in names}
+
+    # sink gate line as C_X in series with R_X, from the output's capacitance at three points
+    c_low, c_mid, c_high = (figures[f"cout_{point}_f"] for point in ("1meg", "30meg", "300meg"))
+    c_line = c_low - c_high
+    if not 0 < c_mid - c_high < c_line:
+        raise MeasureError(f"{log_path}: output capacitance {c_low:.4g}, {c_mid:.4g}, "
+                           f"{c_high:.4g} F at 1, 30 and 300 MHz does not fall as one RC branch")
+    r_line = math.sqrt(c_line / (c_mid - c_high) - 1) / (2 * math.pi * 30e6 * c_line)
+    figures["cx_f"], figures["rx_ohm"] = c_line, r_line
+
+    parameters = model.Parameters(
+        gmi=figures["gmi_s"], gmb=figures["gmb_s"], gmb2=figures["gmb2_s"],
+        gml=figures["gml_s"], gmm=figures["gmm_s"], gb=figures["gb_s"], gl=figures["gl_s"],
+        gsink=figures["gds_output_sink_s"],
+        ca=figures["ca_f"], ca2=figures["ca2_f"], cb=figures["cb_f"], cbo=figures["cbo_f"], cm=figures["cm_f"],
+        cc=figures["cc_f"], cl=cload + c_high, ctail=figures["ctail_f"], cgs=figures["cgs_f"], cx=c_line, rx=r_line,
+        i_tail=figures["id_tail_ua"] * 1e-6, i_out=figures["id_output_sink_ua"] * 1e-6,
+        i_mirror=figures["id_mirror_ua"] * 1e-6, b_headroom=figures["b_headroom_v"],
+        mirror_vdsat=figures["mirror_vdsat_v"])
+    return parameters, figures
+
+
+# transistor runs: settling and loop gain
+
+def settle_deck(setup: Setup) -> str:
+    return f"""nevbuf model settling run, 0.15 V to 0.65 V and back into 10 pF
+{setup.includes()}
+.param vdd={setup.vdd}
+
+{SOURCES}
+* DAC source, 2 kOhm, 2 ns edges
+vsrc src 0 pwl(0 {LOW} {RISE_AT} {LOW} {RISE_AT + EDGE} {HIGH} {FALL_AT} {HIGH} {FALL_AT + EDGE} {LOW})
+rsrc src vin 2k
+
+xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+cload vout 0 {CLOAD}
+
+.options reltol=1e-4
+.control
+save v(vout) v(vin)
+tran 0.2n {END}
+write settle.raw v(vout) v(vin)
+.endc
+.end
+"""
+
+
+def loop_deck(setup: Setup, vin: float) -> str:
+    runs = []
+    for load in LOADS:
+        tag = f"{load * 1e12:.0f}p"
+        runs.append(f"""alter cload = {load}
+alter @vlg[acmag] = 1
+alter @ilg[acmag] = 0
+ac dec 40 1k 2g
+write loop_v_{tag}.raw v(lx) v(ly) i(vlg)
+alter @vlg[acmag] = 0
+alter @ilg[acmag] = 1
+ac dec 40 1k 2g
+write loop_i_{tag}.raw v(lx) v(ly) i(vlg)""")
+    body = "\n\n".join(runs)
+    return f"""nevbuf model loop gain by double injection, vin = {vin}
+{setup.includes()}
+.param vdd={setup.vdd}
+
+{SOURCES}
+* DAC source, 2 kOhm
+vsrc src 0 {vin}
+rsrc src vin 2k
+
+* Tian probe, lx on the fb side
+vlg lx ly dc 0 ac 1
+ilg 0 lx dc 0 ac 0
+
+xdut vdd 0 vin lx ly en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+cload ly 0 {CLOAD}
+
+.options reltol=1e-4
+.control
+op
+{body}
+.endc
+.end
+"""
+
+
+def measured_loop(folder: Path, load: float):
+    tag = f"{load * 1e12:.0f}p"
+    vectors = ["frequency", "v(lx)", "v(ly)", "i(vlg)"]
+    first = read_raw(folder / f"loop_v_{tag}.raw")
+    second = read_raw(folder / f"loop_i_{tag}.raw")
+    f, lx1, ly1, i1 = (first.vector(v) for v in vectors)
+    _, lx2, ly2, i2 = (second.vector(v) for v in vectors)
+    return loop_margins(np.real(f), tian_loop_gain(lx1, ly1, i1, lx2, ly2, i2))
+
+
+# offset
+
+def kit_slopes() -> dict[str, float]:
+    """Threshold mismatch slopes of nfet_01v8 and pfet_01v8 from the kit, V um."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "sky130A/libs.tech/combined/continuous/models_global.spice"
+    text = path.read_text()
+    slopes = {}
+    for kind in ("nfet", "pfet"):
+        found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{kind}_01v8\s*=\s*([0-9.eE+-]+)", text)
+        if not found:
+            raise MeasureError(f"{path}: no threshold mismatch slope for {kind}_01v8")
+        slopes[kind] = float(found.group(1))
+    return slopes
+
+
+def offset_groups(grouped, figures) -> list[model.OffsetGroup]:
+    slopes = kit_slopes()
+    gmi = figures["gm_pair_us"]
+    mirror_gm = figures["gm_mirror_us"] * 1e-6
+    mirror_gain = mirror_gm / (1 + mirror_gm * figures["r_mirror_ohm"]) / (gmi * 1e-6)
+    area = {role: sum(d.area for d in grouped[role]) for role in ("pair", "sink", "mirror")}
+    return [
+        model.OffsetGroup("pair", model.pelgrom_sigma(slopes["pfet"], area["pair"]), 1.0),
+        model.OffsetGroup("sinks", model.pelgrom_sigma(slopes["nfet"], area["sink"]),
+                          figures["gm_sink_us"] / gmi),
+        model.OffsetGroup("mirror", model.pelgrom_sigma(slopes["pfet"], area["mirror"]),
+                          mirror_gain),
+    ]
+
+
+# the bench
+
+def main() -> int:
+    try:
+        setup = Setup.from_environment()
+        devices = core_devices(setup.netlist)
+        grouped = roles(devices)
+        flat = all(d.path.count(".") == 2 for d in devices)
+        nodes = NODES if flat else {key: name.replace("_", ".", 1) for key, name in NODES.items()}
+        progress(", ".join(f"{role} {len(members)}" for role, members in grouped.items())
+                 + " devices by role")
+
+        # block benches at both ends of the step
+        parameters = {}
+        for vin in (LOW, HIGH):
+            tag = f"params_{int(round(vin * 100)):03d}"
+            run(parameter_deck(setup, grouped, nodes, vin), tag, setup.folder)
+            parameters[vin] = read_parameters(setup.folder / f"{tag}.log")
+        high, figures = parameters[HIGH]
+        low, _ = parameters[LOW]
+
+        # transistor settling
+        run(settle_deck(setup), "settle", setup.folder)
+        raw = read_raw(setup.folder / "settle.raw")
+        t, vout = raw.vector("time"), raw.vector("v(vout)")
+        rise = settling(t, vout, RISE_AT, FALL_AT, direction="rise", what="v(vout) rising")
+        fall = settling(t, vout, FALL_AT, END, t_before=RISE_AT, direction="fall",
+                        what="v(vout) falling")
+        slew_rise = slew_rate(t, vout, RISE_AT, FALL_AT, rise.initial, rise.final)
+        slew_fall = slew_rate(t, vout, FALL_AT, END, fall.initial, fall.final)
+
+        # model settling, each edge with the figures of its final level
+        step = HIGH - LOW
+        span = FALL_AT - RISE_AT
+        t_rise, v_rise = model.large_step(high, step, 0.0, EDGE, span)
+        t_fall, v_fall = model.large_step(low, -step, 0.0, EDGE, span)
+        model_rise = model.settling_time(t_rise, v_rise, step, 0.0)
+        model_fall = model.settling_time(t_fall, v_fall, -step, 0.0)
+        t_lin, v_lin = model.linear_step(high, step, 0.0, EDGE, span)
+        linear_rise = model.settling_time(t_lin, v_lin, step, 0.0)
+        t_lin, v_lin = model.linear_step(low, -step, 0.0, EDGE, span)
+        linear_fall = model.settling_time(t_lin, v_lin, -step, 0.0)
+        model_slew_rise = slew_rate(t_rise, v_rise, 0.0, span, 0.0, model_rise.final)
+        model_slew_fall = slew_rate(t_fall, v_fall, 0.0, span, 0.0, model_fall.final)
+        limit_rise, _ = model.slew_rates(high)
+        _, limit_fall = model.slew_rates(low)
+
+        # transistor loop gain, 2, 10 and 20 pF at the bottom of the range
+        run(loop_deck(setup, LOW), "loop", setup.folder)
+        measured = {load: measured_loop(setup.folder, load) for load in LOADS}
+
+        # noise
+        noise = run_noise(setup)
+    except (MeasureError, RawFileError, SimulationError, NoiseError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # parameters at the top of the range
+    for name in ("gmi", "gmb", "gmb2", "gml", "gmm", "gb", "gl", "gsink"):
+        emit(f"{name}_us_065", getattr(high, name) * 1e6)
+    for name in ("ca", "ca2", "cb", "cbo", "cm", "cc", "cl", "ctail", "cgs", "cx"):
+        emit(f"{name}_pf_065", getattr(high, name) * 1e12)
+    emit("rx_kohm_065", high.rx * 1e-3)
+    emit("b_headroom_v_065", high.b_headroom)
+    emit("i_tail_ua_065", high.i_tail * 1e6)
+    emit("i_out_ua_065", high.i_out * 1e6)
+    emit("i_out_ua_015", low.i_out * 1e6)
+    emit("gmi_us_015", low.gmi * 1e6)
+    emit("gmb_us_015", low.gmb * 1e6)
+
+    # settling, model beside transistors
+    model_settle = max(model_rise.settle_time, model_fall.settle_time)
+    settle = max(rise.settle_time, fall.settle_time)
+    emit("model_rise_ns", model_rise.settle_time * 1e9)
+    emit("model_fall_ns", model_fall.settle_time * 1e9)
+    emit("model_linear_rise_ns", linear_rise.settle_time * 1e9)
+    emit("model_linear_fall_ns", linear_fall.settle_time * 1e9)
+    emit("rise_ns", rise.settle_time * 1e9)
+    emit("fall_ns", fall.settle_time * 1e9)
+    emit("model_slew_rise_vus", model_slew_rise * 1e-6)
+    emit("model_slew_fall_vus", model_slew_fall * 1e-6)
+    emit("model_slew_limit_rise_vus", limit_rise * 1e-6)
+    emit("model_slew_limit_fall_vus", limit_fall * 1e-6)
+    emit("slew_rise_vus", slew_rise * 1e-6)
+    emit("slew_fall_vus", slew_fall * 1e-6)
+    emit("model_settle_ns", model_settle * 1e9)
+    emit("settle_ns", settle * 1e9)
+    emit("settle_error_pct", abs(model_settle - settle) / settle * 100)
+
+    # damping and margins, Eqs. (12) to (16) beside the loop gain run
+    for load in LOADS:
+        tag = f"{load * 1e12:.0f}p"
+        p = low.with_load(load + (low.cl - CLOAD))
+        xi_eff, omega_eff = model.effective_damping(p)
+        extended = model.margins(p)
+        run_margins = measured[load]
+        emit(f"xi_eff_eq12_{tag}", xi_eff)
+        emit(f"xi_eq14_{tag}", xi_eff / math.sqrt(p.cl / (p.cc + p.cl)))
+        emit(f"wn_eff_eq12_mhz_{tag}", omega_eff / (2 * math.pi) * 1e-6)
+        emit(f"pm_eq16_deg_{tag}", model.phase_margin_eq16(p))
+        emit(f"gbw_eq6_mhz_{tag}", model.gbw(p) / (2 * math.pi) * 1e-6)
+        emit(f"model_ugb_mhz_{tag}", extended.ugb * 1e-6)
+        emit(f"model_pm_deg_{tag}", extended.pm_deg)
+        emit(f"model_gm_db_{tag}", extended.gm_db)
+        if extended.f180 is not None:
+            emit(f"model_wn_eff_mhz_{tag}", extended.f180 * 1e-6)
+            emit(f"model_xi_eff_{tag}", p.gmb / (2 * p.cc * 2 * math.pi * extended.f180))
+        emit(f"ugb_mhz_{tag}", run_margins.ugb * 1e-6)
+        emit(f"pm_deg_{tag}", run_margins.pm_deg)
+        emit(f"gm_db_{tag}", run_margins.gm_db)
+        if run_margins.f180 is not None:
+            measured_xi = low.gmb / (2 * low.cc * 2 * math.pi * run_margins.f180)
+            emit(f"wn_eff_mhz_{tag}", run_margins.f180 * 1e-6)
+            emit(f"xi_eff_{tag}", measured_xi)
+            emit(f"xi_{tag}", measured_xi / math.sqrt(p.cl / (p.cc + p.cl)))
+        else:
+            progress(f"{tag}: the loop phase never reaches -180 deg, so omega'n and xi' of the "
+                     "run are not read")
+
+    # offset
+    groups = offset_groups(grouped, figures)
+    for group in groups:
+        emit(f"offset_{group.name}_mv", group.sigma_input * 1e3)
+    emit("model_offset_mv", model.offset_sigma(groups) * 1e3)
+
+    # noise, an estimate from .noise
+    low_edge, high_edge = noise.band
+    emit("noise_uv_rms", noise.rms * 1e6)
+    emit("noise_band_low_hz", low_edge)
+    emit("noise_band_high_hz", high_edge)
+    emit("noise_nv_rthz_1khz", noise.density_1khz * 1e9)
+    emit("noise_nv_rthz_1mhz", noise.density_1mhz * 1e9)
+    emit("noise_resistor_share_pct", noise.resistor_share * 100)
+    progress("the noise figures are an estimate from .noise, because ngspice's devices are "
+             "silent in transient")
+    return 0
+
+
+# internal nets of the core as the extraction names them
+NODES = {"a2": "xstage1_a2", "m": "xstage1_m", "sb": "xstage1_sb", "tail": "xstage1_tail"}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,7 +9,7 @@ The amplifier is a PMOS-input folded cascode followed by a class-A common-source
                   |       |
            +------v-------v------+  vdd_seq (switched)
            | nevbuf_seq          |<------------------------------+
-           | reset sync, counter |--release_raw, ready_raw--+    |
+           | reset sync, counter |--unclamp_raw, ready_raw--+    |
            +----------^----------+                          |    |
                       | rst_n = en & bias_ok (fall delayed) |    |
  en ---------------+--+-------------------------------------v----+----+
@@ -55,7 +55,12 @@ The amplifier core (stage 1, the compensation and the output stage) is drawn, an
 | droop_vout (own row) | at most 0.5 mV | 0.140 mV | 0.138 mV | ff_hot | met |
 | power_down_clock_held (own row) | at most 200 nA | 4.4 nA | 6.1 nA | ff_hot | met |
 | core_ugb (core's own configuration), 10 pF | at least 10 MHz | 13.0 MHz | | ss_cold, vin = 0.65 V | met |
-| model_agreement, seq_bench, seq_reset, seq_route, seq_setup, seq_hold | | not measured | | | not built |
+| model_agreement: model against transistor settling | at most 15% | 11.0% (80.1 ns against 72.2 ns) | | tt | met |
+| seq_bench: failures of the sequencer bench | 0 | 0 | | RTL, Icarus | met |
+| seq_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
+| seq_route: violations after routing | 0 | 0 | | sky130hd | met |
+| seq_setup: worst setup slack, 5% derate | at least 0 ns | 5.13 ns | | fast corner, rst_n input bound | met |
+| seq_hold: worst hold slack, 5% derate | at least 0 ns | 0.171 ns | | fast corner | met |
 
 The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, outside CI) the sigma is 1.50 mV extracted and 1.54 mV on the schematic, and 1.52 and 1.49 mV over seeds 41 to 200, so the mismatch of the drawn pair scales as on the schematic.
 
@@ -69,7 +74,7 @@ The loopgain bench prints the effective damping and natural frequency beside the
 
 With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.46 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
-Rows that are not measured yet, and every part of the specification that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The stretch row dc_gain is missed and stays listed, with its best figure, in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
 
 ## Layout of the core
 
@@ -86,6 +91,48 @@ The core measures 137.6 um by 136.1 um (18,725 um2, nevbuf_core.area_um2 in `sig
 | mirror node (xstage1_m) | 104.7 fF | 85.0 fF | 19.7 fF | 30 fF |
 
 The devices' share of node A includes about 90 fF between the MIM plates.
+
+## Model
+
+model/nevbuf/model.py is the amplifier's model. It follows Eqs. (1) to (17) of Aminzadeh and Lotfi, Section 2, and extends Eq. (1) with the nodes that this single-ended stage adds: node A's pole, node A' and the mirror's pole and zero, the tail node with the input devices' gate capacitance, the driver's gate-drain capacitance, and the output sink's gate line, which loads the output as a series RC branch. A large-signal step adds the pair's steering of the tail current, the driver's cut-off, its output conductance, which goes with its current, and the mirror's triode region, which stops node B. The model gives the loop gain and its margins, xi, xi' and omega'n by Eqs. (7), (12) and (14), the phase margin by Eq. (16), each edge's slew limit and settling time, and the input offset from the pair, sinks and mirror with the kit's threshold mismatch slopes. The output noise is integrated from a .noise run of the whole buffer by model/nevbuf/noise.py. ngspice's devices are silent in transient, so the noise figure is an estimate from .noise.
+
+The command bench `model` (benches/model.py) takes every parameter from block benches of the same netlist that the sign-off simulates: node admittances read with AC holds, and device currents and g_m from the operating point, with the devices found by their nets because the extraction renumbers them. It then runs the whole buffer's 0.15 to 0.65 V step into 10 pF and a loop gain run, and prints the model's figures beside the transistors'. Each edge takes the parameters of its final level. From `signoff run signoff/nevbuf.toml` of this revision, at tt with the core extracted:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| settling, rising edge | 80.1 ns | 72.2 ns |
+| settling, falling edge | 71.7 ns | 71.6 ns |
+| settle_error_pct (row model_agreement) | 11.0% | |
+| slew, rising and falling | 10.1 and 12.8 V/us | 10.2 and 12.8 V/us |
+| slew limit, rising: I_tail / (C_C + C_tail) | 10.0 V/us | |
+| slew limit, falling: I_out / (C_L + C_C) | 13.9 V/us | |
+| linear settling alone, rising and falling | 54.7 and 52.4 ns | |
+| UGB, 10 pF | 16.4 MHz (GBW by Eq. (6) 17.1 MHz) | 16.5 MHz |
+| phase margin, 10 pF | 78.9 deg (84.1 deg by Eq. (16)) | 73.3 deg |
+| gain margin, 10 pF | 15.8 dB | 16.1 dB |
+| omega'n / 2 pi, 10 and 20 pF | 136 and 101 MHz by Eq. (12), 113 and 81 MHz as the model's -180 degree point | 92.7 and 66.5 MHz |
+| xi', 10 and 20 pF | 0.41 and 0.55 by Eq. (12) | 0.60 and 0.83 |
+| xi, 10 and 20 pF | 0.45 and 0.57 by Eq. (14) | 0.66 and 0.87 |
+| input offset sigma | 1.54 mV (pair 0.96, sinks 0.81, mirror 0.89) | 1.42 mV over 40 seeds and 1.50 mV over 200, at ss_cold |
+| output noise, 10 Hz to 100 MHz | 289 uV rms (estimate from .noise) | |
+
+The transistors' xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole and the mirror, which pull that point down, so the two differ by about a third. The extended model's own -180 degree point lies 20% above the transistors', and its phase margin 5.6 degrees higher. Holding the bias lines vbnc, vbn, vbp and vbo at AC ground moves the transistors' phase margin by less than 0.5 degrees, so the lines are not the cause, and the rest of the difference is not located. The same bench at ss_cold and ff_hot, run once outside CI, gave settle_error_pct of 7.1% and 8.4%.
+
+At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots by about 50 mV while node B comes back from the mirror's triode region, and then settles as a small-signal step. The cascode gate line vbnc still moves by up to 13 mV on a falling edge, but the stiffened line leaves less than 0.25 mV of it on vout, and the model leaves it out. The folding sinks make about 60% of the output noise, because their g_m is five times the pair's. The degeneration resistors and the bias resistors make 7.4%, so the poly resistors do make noise in .noise.
+
+## Sequencer
+
+rtl/nevbuf_seq.sv is checked by two Icarus Verilog benches that rtl/run_bench.py compiles and runs. rtl/nevbuf_seq_tb.sv drives en and bias_ok, forms rst_n as the switches block does, and compares unclamp and ready with a reference model on every clock edge: all 16 counts, both orders of en and bias_ok, the clock stopped after ready, and a reset while counting (row seq_bench, 0 failures in 5344 comparisons). rtl/nevbuf_seq_reset_tb.sv fails on any unknown output, with rst_n low from time 0 and with rst_n released before the first clock edge (row seq_reset, 0 unknowns in 252 samples). It drives rst_n low by an assignment at time 0, because a declaration initialiser makes no event and the flops would never see their reset edge. The clamp release port is named unclamp, since release is a SystemVerilog keyword.
+
+flow/seq_flow.py synthesises the sequencer again with flow/synth_seq.tcl and runs the stock OpenROAD flow on sky130hd in a 50 um by 50 um die, with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) corners, a 5% derate and DONT_BUFFER_PORTS = 1. It then times the routed block at each corner with that corner alone loaded and prints the violations of the router and of the kit's KLayout deck, and the worst setup and hold slack. OpenSTA times the latch and AND gate of the clock as a clock gate at both corners, so the kit's integrated clock gate cell is not needed. From `signoff run signoff/nevbuf.toml` of this revision:
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| worst setup slack | 5.46 ns | 5.13 ns |
+| worst hold slack | 0.645 ns | 0.171 ns |
+| DRC violations (router and KLayout) | 0 | |
+
+The worst setup slack is that of the 5 ns bound on the rst_n input, not of a register path. The routed netlist adds ten clkbuf_8 clock-tree buffers, a dlygate4sd3_1 hold buffer and a buf_4 to the synthesised netlist that the wake, supply and droop benches simulate at transistor level, so those benches do not include the clock tree.
 
 ## Ports
 
@@ -107,17 +154,18 @@ After en rises, the bias starts and raises bias_ok. The sequencer leaves reset t
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, nevbuf_core.spice (stage 1, compensation, output), nevbuf_analog.spice (core, bias, switches, wire loads) and nevbuf.spice (adds the sequencer) |
-| rtl/, flow/ | the sequencer's SystemVerilog, its Yosys script and the script that writes its kit-cell SPICE netlist |
+| rtl/ | the sequencer's SystemVerilog, its self-checking bench, its reset test and the script that runs them |
+| flow/ | the sequencer's Yosys script, the script that writes its kit-cell SPICE netlist, and the OpenROAD flow script with its configuration, SDC and timing scripts |
 | layout/ | the core's Magic Tcl layout script and the script that reads its net capacitances |
-| benches/ | ngspice decks of the sign-off rows, their post scripts under benches/post/, block benches under benches/blocks/, and the crossing corners that `make crossings` runs |
-| model/ | measurement code (package nevbuf) |
+| benches/ | ngspice decks of the sign-off rows, their post scripts under benches/post/, the model bench (model.py), block benches under benches/blocks/, and the crossing corners that `make crossings` runs |
+| model/ | package nevbuf: measurement code, the amplifier model, the model bench and the noise integration |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), their locked limits files and the pending list |
-| doc/ | design review table, design failure notes, block bench and crossing records, and the layout plot with its script |
+| doc/ | datasheet, design review table, design failure notes, block bench and crossing records, and the PNG plots with the scripts that draw them |
 
 ## Running
 
-You need the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Magic, Netgen, KLayout, Icarus Verilog) and the SKY130 PDK in $PDK_ROOT. The sign-off command `signoff` is a tool this project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+You need the machine's EDA tools on PATH (ngspice, Yosys with read_slang, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD), OpenROAD-flow-scripts in $FLOW_HOME and the SKY130 PDK in $PDK_ROOT. The sign-off command `signoff` is a tool this project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 Set up and run the main bench at the typical corner:
 
@@ -132,6 +180,6 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds.
+`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds, and `make plots` runs doc/plot_curves.py, which simulates the loopgain, settle and wake benches with `signoff sim` (about 5 minutes) and draws the datasheet's curves again. `signoff sim signoff/nevbuf.toml model --corner tt` runs the model bench alone (about 1 minute), and `python3 rtl/run_bench.py seq_bench --work DIR` and `python3 flow/seq_flow.py --work DIR` run the sequencer's bench and flow outside the sign-off.
 
 Raw files are read with spicelib's RawRead, with checks of the declared point count, the flags and the variable table added on top, because spicelib accepts some damaged files without complaint.
