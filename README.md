@@ -74,7 +74,7 @@ The loopgain bench prints the effective damping and natural frequency beside the
 
 With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.46 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
-The stretch row dc_gain is missed and stays listed, with its best figure, in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
+The sign-off command labels the netlist of every row "schematic" in spec/values.csv and in the messages of `signoff sim`, although the cells.spice of each run holds the core as "extracted by Magic". The figures above are those of that extraction. The stretch row dc_gain is missed and stays listed, with its best figure, in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
 
 ## Layout of the core
 
@@ -116,7 +116,7 @@ The command bench `model` (benches/model.py) takes every parameter from block be
 | input offset sigma | 1.54 mV (pair 0.96, sinks 0.81, mirror 0.89) | 1.42 mV over 40 seeds and 1.50 mV over 200, at ss_cold |
 | output noise, 10 Hz to 100 MHz | 289 uV rms (estimate from .noise) | |
 
-The transistors' xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole and the mirror, which pull that point down, so the two differ by about a third. The extended model's own -180 degree point lies 20% above the transistors', and its phase margin 5.6 degrees higher. Holding the bias lines vbnc, vbn, vbp and vbo at AC ground moves the transistors' phase margin by less than 0.5 degrees, so the lines are not the cause, and the rest of the difference is not located. The same bench at ss_cold and ff_hot, run once outside CI, gave settle_error_pct of 7.1% and 8.4%.
+The transistors' xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole and the mirror, which pull that point down, so the two differ by about a third. The extended model's own -180 degree point lies 20% above the transistors', and its phase margin 5.6 degrees higher. Holding the bias lines vbnc, vbn, vbp and vbo at AC ground moves the transistors' phase margin by less than 0.5 degrees, so the lines are not the cause. Compared node by node in a 10 pF loop gain run at tt, node A' and the mirror node of the transistors lag the model's by about 10 degrees at 16 MHz. With node B held, the mirror's current transfer has its pole at 50 MHz, as in the model (54 MHz), and the mirror node's 39.5 fF to node B, which the model leaves out, accounts for less than 2 degrees of phase margin. The rest of the difference is not located. The same bench at ss_cold and ff_hot, run once outside CI, gave settle_error_pct of 7.1% and 8.4%.
 
 At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots by about 50 mV while node B comes back from the mirror's triode region, and then settles as a small-signal step. The cascode gate line vbnc still moves by up to 13 mV on a falling edge, but the stiffened line leaves less than 0.25 mV of it on vout, and the model leaves it out. The folding sinks make about 60% of the output noise, because their g_m is five times the pair's. The degeneration resistors and the bias resistors make 7.4%, so the poly resistors do make noise in .noise.
 

@@ -11,7 +11,7 @@ The amplifier core is a drawn cell of 137.6 um by 136.1 um. The bias, the switch
 | vdd | supply | 1.62 to 1.98 V | analog blocks, and the sequencer through its header |
 | vss | ground | 0 V | |
 | vin | analog in | 0.15 to 0.65 V | DAC output or ADC reference, source up to 2 kOhm |
-| vout | analog out | 0.15 to 0.65 V | 2 to 20 pF; held at vss while disabled or waking |
+| vout | analog out | 0.15 to 0.65 V | 2 to 20 pF; held at vss while disabled or waking, but for a start-up transient (see the limits of use) |
 | en | digital in | vdd levels | 1 turns the macro on; asynchronous; may be high while vdd ramps |
 | clk | digital in | 16 MHz | needed only while waking; may run while disabled |
 | count[3:0] | digital in | tied | N, cycles from bias-good to release; 0 reads as 16 |
@@ -121,5 +121,5 @@ The wake row holds vout within 0.1% of its final value at ready's rising edge, a
 - Source impedance: up to 2 kOhm at vin. Every figure was taken through 2 kOhm.
 - Input range: 0.15 to 0.65 V. At vin = 0.65 V and ss_cold the input pair's tail has the least headroom, and at vin = 0.15 V and ff_hot the node A window and the output sink have the least.
 - Count: 1 to 15, or 0 for 16. Only count = 1 and count = 4 are run with the analog blocks at transistor level. The sequencer's cell netlist alone is run at count = 1, 4 and 16, and its RTL at every count. With count = 16, ready comes 24 cycles (1.5 us) after bias_ok, which is close to the 2 us wake limit at ss_cold and is not run on the whole macro.
-- Wake-up transient: in the wake run at tt, vout rises to about 87 mV some 51 ns after en, while bias_ok is still low and the clamp is on, and returns to vss long before ready. Do not sample vout before ready.
+- Wake-up transient: in the wake run at tt, vout rises to about 85 mV some 50 ns after en, while bias_ok is still low and the clamp is on, and returns to vss within about 20 ns, long before ready. During the bias start-up the tail current lifts the compensation node before the folding sinks turn on, and C_C couples that step onto vout. Do not sample vout, or rely on it being at vss, before ready.
 - The sequencer's transistor-level netlist in the wake, supply and droop benches is the synthesised one, without the clock-tree and hold buffers that the OpenROAD flow adds.

@@ -84,4 +84,4 @@ Read at 10 MHz, the output node showed 3.0 pF besides the load, against 0.3 pF a
 
 ## Vout rises during wake-up while the clamp is on
 
-The wake run at tt (`signoff sim signoff/nevbuf.toml wake --corner tt`, doc/wake.png) shows vout rising to 87 mV about 51 ns after en, at count = 1 and 4, while bias_ok is still low and the clamp is on. It comes back to vss well before ready, so no row is touched, but the port table's promise that vout is held at vss while waking does not hold for that interval. The cause is not located yet. The datasheet lists it among the limits of use.
+The wake run at tt (`signoff sim signoff/nevbuf.toml wake --corner tt`, doc/wake.png) shows vout rising to 85 mV about 50 ns after en, at count = 1 and 4, while bias_ok is low and the clamp is on. A run of the same deck with the inner nodes saved shows the cause. The bias start-up pulls vbp down about 30 ns before vbn and vbo rise, so the tail current flows through the input pair into node A while the folding sinks are still off, and node A rises from 0.02 V to 1.65 V. C_C couples that step onto vout, and the clamp, a 2/0.5 um NMOS, takes about 15 ns to pull it back. Node B stays at vdd, so the driver is not the source. Once the sinks turn on, node A falls to 0.77 V and vout dips to -13 mV. vout is back at vss long before the release, so no row is touched, but the port table's promise that vout is held at vss while waking does not hold for those 50 ns. Turning the sinks' gate line on ahead of the tail, or holding node A low while the clamp is on, would remove it. Both change the bias start-up or node A, whose capacitance the stability budget counts, so neither is made yet, and the datasheet lists the transient among the limits of use.
