@@ -319,13 +319,18 @@ def _mirror_current(p: Parameters, v_b: float, signal_current: float) -> float:
     return (p.i_mirror + signal_current) * share - p.i_mirror
 
 
-def _currents(p: Parameters, x: np.ndarray, vin: float) -> np.ndarray:
-    """Node currents of the large-signal model at state x and input vin, as deviations."""
+def _linear_part(p: Parameters) -> np.ndarray:
+    """The conductance matrix less the terms that the large-signal model replaces."""
     linear = _conductance(p)
     for row, column in ((NODE_A, TAIL), (NODE_A2, TAIL), (NODE_A2, NODE_OUT), (TAIL, TAIL),
                         (TAIL, NODE_OUT), (NODE_OUT, NODE_B), (NODE_B, MIRROR)):
         linear[row, column] = 0.0
     linear[NODE_OUT, NODE_OUT] = -1 / p.rx
+    return linear
+
+
+def _currents(p: Parameters, linear: np.ndarray, x: np.ndarray, vin: float) -> np.ndarray:
+    """Node currents of the large-signal model at state x and input vin, as deviations."""
     current = linear @ x
     side_a = _side_current(p, x[TAIL] - vin)
     side_a2 = _side_current(p, x[TAIL] - x[NODE_OUT])
@@ -354,7 +359,8 @@ def large_step(p: Parameters, step: float, edge: float, rise_time: float, stop: 
 
     # operating point at the starting level
     guess = np.linalg.solve(_conductance(p), -_vin_input(p) * start)
-    x0, _, found, message = optimize.fsolve(lambda x: _currents(p, x, start), guess,
+    linear = _linear_part(p)
+    x0, _, found, message = optimize.fsolve(lambda x: _currents(p, linear, x, start), guess,
                                             full_output=True, xtol=1e-12)
     if found != 1:
         raise MeasureError(f"model step: no operating point at the starting level: {message}")
@@ -364,7 +370,7 @@ def large_step(p: Parameters, step: float, edge: float, rise_time: float, stop: 
     def derivative(t, x):
         slope = step / rise_time if edge <= t < edge + rise_time else 0.0
         vin = start + float(ramp(t, edge, rise_time, step))
-        return e_inverse @ (_currents(p, x, vin) + coupling * slope)
+        return e_inverse @ (_currents(p, linear, x, vin) + coupling * slope)
 
     t = np.linspace(0.0, stop, points)
     solution = integrate.solve_ivp(derivative, (0.0, stop), x0, method="Radau",

@@ -16,11 +16,12 @@ import numpy as np  # noqa: E402
 from . import model  # noqa: E402
 from .figures import read_figure  # noqa: E402
 from .measure import MeasureError, loop_margins, settling, slew_rate, tian_loop_gain  # noqa: E402
-from .ngspice import Setup, SimulationError, run  # noqa: E402
+from .ngspice import Setup, SimulationError, bench_deck, run  # noqa: E402
 from .noise import NoiseError, run_noise  # noqa: E402
+from .post import emit, note  # noqa: E402
 from .rawfile import RawFileError, read_raw  # noqa: E402
 
-# settle edges, as in the settle bench
+# input edges of benches/settle.sp, which the settling run simulates
 RISE_AT, FALL_AT, END = 0.2e-6, 1.2e-6, 2.2e-6
 EDGE = 2e-9
 LOW, HIGH = 0.15, 0.65
@@ -41,13 +42,7 @@ cready ready 0 50f
 
 
 def progress(message: str) -> None:
-    print(f"model: {message}", file=sys.stderr, flush=True)
-
-
-def emit(name: str, value: float) -> None:
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is not a finite number")
-    print(f"{name} = {value:.6g}", flush=True)
+    note("model", message)
 
 
 # devices of the core by role
@@ -338,29 +333,6 @@ def read_parameters(log_path: Path, cload: float = CLOAD):
 
 # transistor runs: settling and loop gain
 
-def settle_deck(setup: Setup) -> str:
-    return f"""nevbuf model settling run, 0.15 V to 0.65 V and back into 10 pF
-{setup.includes()}
-.param vdd={setup.vdd}
-
-{SOURCES}
-* DAC source, 2 kOhm, 2 ns edges
-vsrc src 0 pwl(0 {LOW} {RISE_AT} {LOW} {RISE_AT + EDGE} {HIGH} {FALL_AT} {HIGH} {FALL_AT + EDGE} {LOW})
-rsrc src vin 2k
-
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
-cload vout 0 {CLOAD}
-
-.options reltol=1e-4
-.control
-save v(vout) v(vin)
-tran 0.2n {END}
-write settle.raw v(vout) v(vin)
-.endc
-.end
-"""
-
-
 def loop_deck(setup: Setup, vin: float) -> str:
     runs = []
     for load in LOADS:
@@ -463,7 +435,7 @@ def main() -> int:
         low, _ = parameters[LOW]
 
         # transistor settling
-        run(settle_deck(setup), "settle", setup.folder)
+        run(bench_deck(setup, setup.root / "benches" / "settle.sp"), "settle", setup.folder)
         raw = read_raw(setup.folder / "settle.raw")
         t, vout = raw.vector("time"), raw.vector("v(vout)")
         rise = settling(t, vout, RISE_AT, FALL_AT, direction="rise", what="v(vout) rising")

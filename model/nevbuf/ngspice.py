@@ -56,6 +56,26 @@ class Setup:
         ])
 
 
+def bench_deck(setup: Setup, path: Path) -> str:
+    """A plain deck of benches/ with its own models and cells swapped for the setup's.
+
+    The deck's vdd parameter is dropped, because the header sets it for the corner.
+    """
+    lines = path.read_text().splitlines()
+    kept = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() in (".lib", ".include"):
+            continue
+        if words and words[0].lower() == ".param":
+            words = [w for w in words if not w.lower().startswith("vdd=")]
+            if len(words) == 1:
+                continue
+            line = " ".join(words)
+        kept.append(line)
+    return "\n".join([lines[0], setup.includes(), *kept]) + "\n"
+
+
 def run(deck: str, name: str, folder: Path) -> str:
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch there and return its log."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -96,7 +96,7 @@ The devices' share of node A includes about 90 fF between the MIM plates.
 
 model/nevbuf/model.py is the amplifier's model. It follows Eqs. (1) to (17) of Aminzadeh and Lotfi, Section 2, and extends Eq. (1) with the nodes that this single-ended stage adds: node A's pole, node A' and the mirror's pole and zero, the tail node with the input devices' gate capacitance, the driver's gate-drain capacitance, and the output sink's gate line, which loads the output as a series RC branch. A large-signal step adds the pair's steering of the tail current, the driver's cut-off, its output conductance, which goes with its current, and the mirror's triode region, which stops node B. The model gives the loop gain and its margins, xi, xi' and omega'n by Eqs. (7), (12) and (14), the phase margin by Eq. (16), each edge's slew limit and settling time, and the input offset from the pair, sinks and mirror with the kit's threshold mismatch slopes. The output noise is integrated from a .noise run of the whole buffer by model/nevbuf/noise.py. ngspice's devices are silent in transient, so the noise figure is an estimate from .noise.
 
-The command bench `model` (benches/model.py) takes every parameter from block benches of the same netlist that the sign-off simulates: node admittances read with AC holds, and device currents and g_m from the operating point, with the devices found by their nets because the extraction renumbers them. It then runs the whole buffer's 0.15 to 0.65 V step into 10 pF and a loop gain run, and prints the model's figures beside the transistors'. Each edge takes the parameters of its final level. From `signoff run signoff/nevbuf.toml` of this revision, at tt with the core extracted:
+The command bench `model` (benches/model.py) takes every parameter from block benches of the same netlist that the sign-off simulates: node admittances read with AC holds, and device currents and g_m from the operating point, with the devices found by their nets because the extraction renumbers them. It then runs the settle bench's own deck (the whole buffer's 0.15 to 0.65 V step into 10 pF) and a loop gain run, and prints the model's figures beside the transistors'. Each edge takes the parameters of its final level. From `signoff run signoff/nevbuf.toml` of this revision, at tt with the core extracted:
 
 | Figure | Model | Transistors |
 |---|---|---|

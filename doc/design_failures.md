@@ -72,15 +72,15 @@ Once the cascode gate line was stiffened, the loopgain runs with 2 pF stopped gi
 
 ## Model falling edge 54% slower than the transistors
 
-The first model took each edge's figures at its final level as small-signal deviations from its starting level, and put the output stage's whole conductance in one linear term. On the falling edge that left the driver's output conductance acting while the driver was cut off, and it pulled the sink's current the wrong way with vout, so the model slewed at 8.9 V/us where the transistors slew at 12.8 V/us and settled in 111 ns against 72 ns at tt. The model now starts each edge from the operating point at its starting level, solved with the large-signal currents, and scales the driver's share of the output conductance with its current, so it vanishes at cut-off. The sink's own g_ds is read from the operating point.
+The first model took each edge's figures at its final level as small-signal deviations from its starting level, and put the output stage's whole conductance in one linear term. On the falling edge that left the driver's output conductance acting while the driver was cut off, and it pulled the sink's current the wrong way with vout, so the model slewed at 8.9 V/us where the transistors slew at 12.8 V/us and settled in 111 ns against 72 ns at tt (first cut of the model bench, `signoff sim signoff/nevbuf.toml model --corner tt`, extracted core). The model now starts each edge from the operating point at its starting level, solved with the large-signal currents, and scales the driver's share of the output conductance with its current, so it vanishes at cut-off. The sink's own g_ds is read from the operating point.
 
 ## Model rising edge slower by the tail node
 
-With the pair as a tanh of the differential input, the model's rising slew was the tail current into C_C, 14.9 V/us at tt, against 10.2 V/us on the transistors. The tail node, with the pair's n-well on it, holds 1.0 pF and rises with the output on a rising edge, so part of the tail current charges it. Its first 50 mV come faster than the slew, because the input step couples 0.32 pF of the input device's gate onto the tail node. The model now has the tail node as a state with both gate capacitances and an exponential law for each input device, whose slope is the measured g_mi.
+With the pair as a tanh of the differential input, the model's rising slew was the tail current into C_C, 14.9 V/us at tt, against 10.2 V/us on the transistors (same bench, extracted core). The tail node, with the pair's n-well on it, holds 1.0 pF and rises with the output on a rising edge, so part of the tail current charges it. Its first 50 mV come faster than the slew, because the input step couples 0.32 pF of the input device's gate onto the tail node. The model now has the tail node as a state with both gate capacitances and an exponential law for each input device, whose slope is the measured g_mi.
 
 ## Output node capacitance that depends on frequency
 
-Read at 10 MHz, the output node showed 3.0 pF besides the load, against 0.3 pF at 300 MHz. The output sink's gate-drain capacitance kicks its gate line vbo, and the sink's 3.5 mS turns that kick into output current until the line recovers. The model holds this as a series branch of 2.6 pF and 2.6 kOhm at the output (tt, vout = 0.65 V), fitted to the node's capacitance at 1, 30 and 300 MHz.
+Read at 10 MHz in the model's block bench at tt (extracted core), the output node showed 3.0 pF besides the load, against 0.3 pF at 300 MHz. The output sink's gate-drain capacitance kicks its gate line vbo, and the sink's 3.5 mS turns that kick into output current until the line recovers. The model holds this as a series branch of 2.6 pF and 2.6 kOhm at the output (tt, vout = 0.65 V), fitted to the node's capacitance at 1, 30 and 300 MHz.
 
 ## Vout rises during wake-up while the clamp is on
 
