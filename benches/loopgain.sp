@@ -43,13 +43,13 @@ cready ready 0 50f
 op
 
 * voltage injection
-ac dec 40 1k 2g
+ac dec 40 10 2g
 write loop_v.raw v(lx) v(ly) i(vlg)
 
 * current injection
 alter @vlg[acmag] = 0
 alter @ilg[acmag] = 1
-ac dec 40 1k 2g
+ac dec 40 10 2g
 write loop_i.raw v(lx) v(ly) i(vlg)
 
 * g_mB and C_C from node A with vout, node B and the cascode gate held

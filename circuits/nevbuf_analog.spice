@@ -1,8 +1,8 @@
 * nevbuf analog macro
 
 .subckt nevbuf_analog vdd vss vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw
-xbias vdd vss en vbp vbn vbnc vbo bias_ok nevbuf_bias
-xcore vdd vss vin fb vout vbp vbn vbnc vbo b nevbuf_core
+xbias vdd vss en vbp vbn vbnc vbpc vbo bias_ok nevbuf_bias
+xcore vdd vss vin fb vout vbp vbn vbnc vbpc vbo b nevbuf_core
 xpdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n unclamp_raw ready_raw ready nevbuf_pdsw
 
 * estimated wire loads between the blocks
@@ -15,6 +15,7 @@ cwb b vss 10f
 cwvbp vbp vss 20f
 cwvbn vbn vss 20f
 cwvbnc vbnc vss 10f
+cwvbpc vbpc vss 10f
 cwvbo vbo vss 10f
 cwok bias_ok vss 10f
 .ends nevbuf_analog

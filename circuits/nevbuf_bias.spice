@@ -1,6 +1,6 @@
 * nevbuf constant-gm bias
 
-.subckt nevbuf_bias vdd vss en vbp vbn vbnc vbo bias_ok
+.subckt nevbuf_bias vdd vss en vbp vbn vbnc vbpc vbo bias_ok
 
 * enable inverter
 * L = 0.5 in every always-on gate; an L = 0.15 PMOS leaks 50 nA/um at ff_hot
@@ -30,9 +30,9 @@ xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=0.
 * Four units at a quarter of the resistance keep node A where one unit put it and make the
 * line four times stiffer, so R_c and the 2 pF below charge in about 27 ns at tt.
 xmp3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four PMOS units, 18 uA
-xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four 8/0.3 fingers of M_B at 4.5 uA each
-* R_c puts node A near 0.23 V at tt, clear of the sinks' V_DS,sat, and tracks it with temperature
-xrc nc vss vss sky130_fd_pr__res_high_po w=0.69 l=28.75
+xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=32 l=0.55 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four 8/0.55 fingers of M_B at 4.5 uA each
+* R_c puts node A near 0.28 V at tt, clear of the sinks' V_DS,sat, and tracks it with temperature
+xrc nc vss vss sky130_fd_pr__res_high_po w=0.69 l=33
 * 2 pF holds the line against the kick through the cascode gates, which would otherwise
 * recover through R_c and leave a slow tail in the settling
 xcnc nc vss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
@@ -40,8 +40,15 @@ xcnc nc vss sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 * output sink gate
 * 1.5 units, 6.75 uA
 xmp4 vbo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* one 10 um finger of the sink's thirty
-xmn4 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one 20 um finger of the sink's thirty
+xmn4 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* mirror cascode gate, replica of one cascode finger below I R_p
+* two sink units, 9 uA; R_p leaves the mirror 0.1 V of margin at ss_cold and puts vbpc near
+* 0.14 V there, still above the sink's V_DS,sat
+xrp vdd pc vdd sky130_fd_pr__res_high_po w=0.69 l=85
+xmpc vbpc vbpc pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one 12/0.5 finger of the cascodes
+xmnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=0.58 ps=29.16 $ two units, as xmn6
 
 * current detector
 * det stays high while the K = 4 side still draws over 1.5 times the diode's current, which
@@ -86,5 +93,6 @@ xpdn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpdc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpdl
 xpdo vbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpdl
 xpdd det en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L = 0.5, off while enabled
+xpdpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpdd
 
 .ends nevbuf_bias
