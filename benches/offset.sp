@@ -1,4 +1,4 @@
-nevbuf input offset at mid-range
+nevbuf input offset
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/circuits/nevbuf_core.spice
@@ -8,7 +8,7 @@ nevbuf input offset at mid-range
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p
+.param vdd=1.8 cload=10p vin=0.4
 
 * supply, enabled and released
 vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ rrdy unclamp_raw ready_raw 1k
 rseq vdd_seq 0 1meg
 
 * DAC source, 2 kOhm
-vsrc src 0 0.4
+vsrc src 0 {vin}
 rsrc src vin 2k
 
 xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
