@@ -238,9 +238,9 @@ proc range {from to {step 1}} {
 
 array set at {
     vss_ring {0 0 120.0 39.0}
-    cascode_ring {96.4 47.3 115.6 65.3}
+    cascode_ring {96.4 47.3 124.0 65.3}
     pair_ring {59.5 41.6 94.7 69.5}
-    vdd_ring {2.0 77.5 117.0 135.6}
+    vdd_ring {2.0 77.5 120.0 135.6}
     sink_rows {10.0 28.0}
     sink_x 38.39
     pair_rows {61.7 49.5}
@@ -249,15 +249,16 @@ array set at {
     mirror_y 85.0
     tail_y 104.0
     output_x 4.0
+    output_y 12.5
     vbn_x 36.0
     a_x 77.0
     a2_x 91.26
     tail_x 62.74
-    b_x 102.0
-    m_x 106.0
-    vout_x 118.5
+    b_x 101.96
+    m_x 105.92
+    vout_x 125.5
     vout_y 1.5
-    cap_x 129.5
+    cap_x 136.5
     cap_rows {9.0 24.6 40.2 55.8 71.4}
 }
 
@@ -401,7 +402,9 @@ proc tail_source {} {
     via1 [expr {$x_vdd - 0.25}] $tap_y
 }
 
-# degenerated mirror, ABBA units of two fingers between vdd dummies
+# degenerated mirror, ABBA units of two fingers between vdd dummies, with its
+# drains on cm and cb, which run on to the cascodes' sources, and its gates on m;
+# returns the x of its first drain, the gate tie and the right end
 proc mirror_pair {x0} {
     global at
     set w 10.0
@@ -410,8 +413,8 @@ proc mirror_pair {x0} {
     set pattern {A B B A A B B A A B B A A B B A A B B A A B B A}
     set units [concat 1 [lrepeat 24 2] 1]
     set records [mos_row pfet_01v8 xmirror $x0 $cy $w $l $units]
-    set bus_y(m) [expr {$cy + 3.6}]
-    set bus_y(b) [expr {$cy + 1.2}]
+    set bus_y(cm) [expr {$cy + 3.6}]
+    set bus_y(cb) [expr {$cy + 1.2}]
     set bus_y(sm) [expr {$cy - 1.2}]
     set bus_y(sb) [expr {$cy - 3.6}]
     set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
@@ -429,37 +432,104 @@ proc mirror_pair {x0} {
         set unit [lindex $records $k]
         if {$side eq "A"} {
             tap_stripes $unit $l {0 2} $bus_y(sm)
-            tap_stripes $unit $l {1} $bus_y(m)
+            tap_stripes $unit $l {1} $bus_y(cm)
         } else {
             tap_stripes $unit $l {0 2} $bus_y(sb)
-            tap_stripes $unit $l {1} $bus_y(b)
+            tap_stripes $unit $l {1} $bus_y(cb)
         }
     }
     set first [lindex $records 1]
     set last [lindex $records 24]
     set x1 [stripe_x $first $l 0]
     set x2 [stripe_x $last $l 2]
-    foreach net {m b} {
-        hwire metal2 [stripe_x $first $l 1] $at(${net}_x) $bus_y($net) 0.4
-        via2 $at(${net}_x) $bus_y($net)
-    }
     hwire metal2 [expr {$x0 - 8.5}] $x2 $bus_y(sm) 0.4
     hwire metal2 [expr {$x0 - 9.5}] $x2 $bus_y(sb) 0.4
-    pin m metal2 [expr {$x2 + 0.5}] $bus_y(m)
     pin sm metal2 [expr {$x1 - 1.0}] $bus_y(sm)
     pin sb metal2 [expr {$x1 - 1.0}] $bus_y(sb)
 
-    # one gate bar over every unit, tied to the diode's drain
+    # one gate bar over every unit, tied to m at the cascode end
     set bar_y [expr {$cy + $w / 2.0 + 0.32}]
     foreach y [list $bar_y [expr {2 * $cy - $bar_y}]] {
         rect metal1 [expr {[finger_x $first $l 0] - 0.23}] [expr {$y - 0.13}] \
             [expr {[finger_x $last $l 1] + 0.23}] [expr {$y + 0.13}]
     }
-    foreach k {1 12 24} {
-        set x [stripe_x [lindex $records $k] $l 1]
-        via1_bar $x $bar_y
-        vwire metal2 $x $bus_y(m) $bar_y 0.3
+    set gate_x [stripe_x $last $l 1]
+    via1_bar $gate_x $bar_y
+    via2 $gate_x $bar_y
+    return [list [stripe_x $first $l 1] $gate_x $bar_y [stripe_x [lindex $records end] $l 1]]
+}
+
+# mirror cascodes beside the mirror, ABBA units of two fingers between vdd
+# dummies, the sources on the mirror's drain buses and the drains in the
+# middle on m and b; returns the x where b ends and its height
+proc mirror_cascodes {mirror} {
+    global at
+    lassign $mirror drain_x gate_x gate_y mirror_end
+    set w 12.0
+    set l 0.5
+    set cy $at(mirror_y)
+    set pattern {A B B A A B B A}
+    set units [concat 1 [lrepeat 8 2] 1]
+    set records [mos_row pfet_01v8 xmc [expr {$mirror_end + 1.5}] $cy $w $l $units]
+    set bus_y(cm) [expr {$cy + 3.6}]
+    set bus_y(cb) [expr {$cy + 1.2}]
+    set bus_y(m) [expr {$cy - 1.2}]
+    set bus_y(b) [expr {$cy - 3.6}]
+    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
+
+    # dummies to the vdd ring below
+    foreach k {0 9} {
+        set dummy [lindex $records $k]
+        tie_dummy pfet_01v8 $dummy $cy $w $l
+        rect metal1 [expr {[stripe_x $dummy $l 0] - 0.115}] $ring_bottom \
+            [expr {[stripe_x $dummy $l 1] + 0.115}] [expr {$cy - $w / 2.0}]
     }
+
+    foreach side $pattern k [range 1 8] {
+        set unit [lindex $records $k]
+        if {$side eq "A"} {
+            set source cm
+            set drain m
+        } else {
+            set source cb
+            set drain b
+        }
+        tap_stripes $unit $l {0 2} $bus_y($source)
+        tap_stripes $unit $l {1} $bus_y($drain)
+        lappend span($source) [stripe_x $unit $l 0] [stripe_x $unit $l 2]
+        lappend span($drain) [stripe_x $unit $l 1]
+    }
+    foreach net {cm cb m b} {
+        set span($net) [lsort -real $span($net)]
+    }
+
+    # the mirror's drain buses run on over the sources
+    foreach net {cm cb} {
+        hwire metal2 $drain_x [lindex $span($net) end] $bus_y($net) 0.4
+        pin $net metal2 [expr {$mirror_end + 0.75}] $bus_y($net)
+    }
+
+    # m to the mirror's gate bar, on metal 3 across the other buses
+    set m_first [lindex $span(m) 0]
+    hwire metal2 $m_first [lindex $span(m) end] $bus_y(m) 0.4
+    vwire metal3 $gate_x $gate_y $bus_y(m) 0.4
+    hwire metal3 $gate_x $m_first $bus_y(m) 0.4
+    via2 $m_first $bus_y(m)
+    pin m metal2 [lindex $span(m) end] $bus_y(m)
+
+    # gate bars on vbpc
+    set first [lindex $records 1]
+    set last [lindex $records 8]
+    set bar_y [expr {$cy + $w / 2.0 + 0.32}]
+    foreach y [list $bar_y [expr {2 * $cy - $bar_y}]] {
+        rect metal1 [expr {[finger_x $first $l 0] - 0.23}] [expr {$y - 0.13}] \
+            [expr {[finger_x $last $l 1] + 0.23}] [expr {$y + 0.13}]
+    }
+    set x [stripe_x [lindex $records 4] $l 1]
+    via1_bar $x $bar_y
+    vwire metal2 $x $bar_y [expr {$bar_y + 1.5}] 0.3
+    pin vbpc metal2 $x [expr {$bar_y + 1.4}]
+    return [list [lindex $span(b) 0] $bus_y(b) [stripe_x [lindex $records end] $l 1]]
 }
 
 # degeneration resistors between dummy strips, returning the mirror's left end
@@ -499,13 +569,14 @@ proc degeneration_resistors {} {
     return $mirror_x
 }
 
-# output driver beside the mirror's b end
-proc output_driver {} {
+# output driver beside the cascodes, its gate on b from the cascodes' b bus
+proc output_driver {b} {
     global at
+    lassign $b b_first b_y cascode_end
     set w 10.0
-    set l 0.25
+    set l 0.3
     set cy $at(mirror_y)
-    set record [lindex [mos_row pfet_01v8 xdrv [expr {$at(m_x) + 2.0}] $cy $w $l {8}] 0]
+    set record [lindex [mos_row pfet_01v8 xdrv [expr {$cascode_end + 1.5}] $cy $w $l {8}] 0]
     set vdd_y [expr {$cy + 2.0}]
     set vout_y [expr {$cy - 2.0}]
     set ring_x [expr {[lindex $at(vdd_ring) 2] - 0.3}]
@@ -519,13 +590,13 @@ proc output_driver {} {
     hwire metal3 $at(vout_x) [expr {$at(cap_x) - 7.9}] [lindex $at(cap_rows) 0] 0.6
     pin vout metal3 $at(vout_x) 50.0
 
-    # gate from the b riser
-    set gate_y [gate_bar pfet_01v8 $record $cy $w $l 1 7]
-    set x [finger_x $record $l 1]
-    via1_bar $x $gate_y
-    hwire metal2 $at(b_x) $x $gate_y 0.3
-    via2 $at(b_x) $gate_y
-    return $gate_y
+    # gate on the bottom bar, from the b bus
+    set gate_y [gate_bar pfet_01v8 $record $cy $w $l 0 7]
+    set bottom_y [expr {2 * $cy - $gate_y}]
+    set x [finger_x $record $l 0]
+    via1_bar $x $bottom_y
+    vwire metal2 $x $bottom_y $b_y 0.3
+    hwire metal2 $b_first $x $b_y 0.4
 }
 
 # folding sinks, two rows, vss dummies at the row ends
@@ -580,15 +651,17 @@ proc folding_sinks {} {
     vwire metal3 $riser_x(a2) [lindex $bus_at(a2) 0] [expr {$top_y - 3.0}] 0.4
 }
 
-# cascodes, ABBAAB units of three fingers between vss dummies, in their own
-# p-tap ring beside C_C
-proc cascodes {b_gate_y} {
+# cascodes, ABBAAB units of four and three fingers (4 4 3 3 4 4, eleven a
+# side) between vss dummies, in their own p-tap ring beside C_C
+proc cascodes {} {
     global at
     set w 8.0
-    set l 0.3
+    set l 0.55
     set cy $at(cascode_y)
     set x0 [expr {[lindex $at(cascode_ring) 0] + 1.6}]
-    set records [mos_row nfet_01v8 xcascode $x0 $cy $w $l {1 3 3 3 3 3 3 1}]
+    set sides {A B B A A B}
+    set sizes {4 4 3 3 4 4}
+    set records [mos_row nfet_01v8 xcascode $x0 $cy $w $l [concat 1 $sizes 1]]
     set bus_y(a) [expr {$cy + 2.4}]
     set bus_y(a2) [expr {$cy + 0.8}]
     set bus_y(m) [expr {$cy - 0.8}]
@@ -601,43 +674,53 @@ proc cascodes {b_gate_y} {
             vwire metal1 [stripe_x $dummy $l $i] [expr {$cy + 4.0}] $ring_top 0.23
         }
     }
-    foreach side {A B B A A B} k [range 1 6] {
+
+    # sources on the even stripes, drains on the odd ones
+    foreach side $sides k [range 1 6] {
         set unit [lindex $records $k]
+        set nf [lindex $unit 2]
         if {$side eq "A"} {
-            tap_stripes $unit $l {0 2} $bus_y(a)
-            tap_stripes $unit $l {1 3} $bus_y(b)
+            set source a
+            set drain b
         } else {
-            tap_stripes $unit $l {0 2} $bus_y(a2)
-            tap_stripes $unit $l {1 3} $bus_y(m)
+            set source a2
+            set drain m
+        }
+        foreach net [list $source $drain] stripes [list [range 0 $nf 2] [range 1 $nf 2]] {
+            tap_stripes $unit $l $stripes $bus_y($net)
+            foreach i $stripes {
+                lappend span($net) [stripe_x $unit $l $i]
+            }
         }
     }
-    set x1 [stripe_x [lindex $records 1] $l 0]
-    set x2 [stripe_x [lindex $records 6] $l 3]
-    hwire metal2 [expr {$x1 + 0.59}] $x2 $bus_y(b) 0.2
-    hwire metal2 [expr {$x1 + 0.59}] $x2 $bus_y(m) 0.2
-    hwire metal2 $x1 [expr {$x2 - 0.59}] $bus_y(a) 0.2
-    hwire metal2 $at(a2_x) [expr {$x2 - 0.59}] $bus_y(a2) 0.2
+    lappend span(a2) $at(a2_x)
+    foreach net {a a2 m b} {
+        set xs [lsort -real $span($net)]
+        hwire metal2 [lindex $xs 0] [lindex $xs end] $bus_y($net) 0.2
+        set end($net) [lindex $xs end]
+    }
     via2 $at(a2_x) $bus_y(a2)
     vwire metal3 $at(a2_x) $bus_y(a2) [expr {[lindex $at(pair_rows) 0] - 3.0}] 0.4
 
-    # risers from the mirror
-    foreach net {b m} top [list $b_gate_y [expr {$at(mirror_y) + 3.6}]] {
+    # risers up to the mirror cascodes' drain buses
+    foreach net {b m} top [list [expr {$at(mirror_y) - 3.6}] [expr {$at(mirror_y) - 1.2}]] {
         via2 $at(${net}_x) $bus_y($net)
         vwire metal3 $at(${net}_x) $bus_y($net) $top 0.4
+        via2 $at(${net}_x) $top
     }
     pin b metal3 $at(b_x) 74.0
 
     # a up to the metal 4 line from the pair
-    set x [expr {$x2 - 0.59}]
-    via2 $x $bus_y(a)
-    via3 $x $bus_y(a)
+    via2 $end(a) $bus_y(a)
+    via3 $end(a) $bus_y(a)
 
     set first [lindex $records 1]
     set last [lindex $records 6]
+    set half [expr {[pad_width $l] / 2.0}]
     set bar_y [expr {$cy + $w / 2.0 + 0.275}]
     foreach y [list $bar_y [expr {2 * $cy - $bar_y}]] {
-        rect metal1 [expr {[finger_x $first $l 0] - 0.145}] [expr {$y - 0.13}] \
-            [expr {[finger_x $last $l 2] + 0.145}] [expr {$y + 0.13}]
+        rect metal1 [expr {[finger_x $first $l 0] - $half}] [expr {$y - 0.13}] \
+            [expr {[finger_x $last $l [expr {[lindex $last 2] - 1}]] + $half}] [expr {$y + 0.13}]
     }
     set x [finger_x $first $l 1]
     via1_bar $x $bar_y
@@ -648,9 +731,9 @@ proc cascodes {b_gate_y} {
 # output sink, vss dummies at its ends
 proc output_sink {} {
     global at
-    set w 10.0
+    set w 20.0
     set l 0.5
-    set cy 9.0
+    set cy $at(output_y)
     set record [lindex [mos_row nfet_01v8 xsink_out $at(output_x) $cy $w $l {32}] 0]
     set vss_y [expr {$cy + 2.0}]
     set vout_y [expr {$cy - 2.0}]
@@ -671,6 +754,11 @@ proc output_sink {} {
     via1_bar $x $gate_y
     vwire metal2 $x $gate_y [expr {$gate_y + 1.2}] 0.3
     pin vbo metal2 $x [expr {$gate_y + 1.1}]
+
+    # p-tap above the sink, within the latch-up distance
+    set tap_y [expr {$cy + $w / 2.0 + 3.0}]
+    tap_strips p [list [list [lindex $at(vss_ring) 0] [expr {$tap_y - 0.3}] \
+        [expr {$at(vbn_x) - 1.0}] [expr {$tap_y + 0.3}]]]
 }
 
 # C_C column, bottom plates joined on metal 3 at their far edge, away from the
@@ -692,10 +780,9 @@ proc compensation_cap {} {
 
 input_pair
 tail_source
-mirror_pair [degeneration_resistors]
-set b_gate_y [output_driver]
+output_driver [mirror_cascodes [mirror_pair [degeneration_resistors]]]
 folding_sinks
-cascodes $b_gate_y
+cascodes
 output_sink
 compensation_cap
 
@@ -708,7 +795,8 @@ foreach ring {pair_ring vdd_ring} {
 tap_ring p {*}$at(vss_ring)
 tap_ring p {*}$at(cascode_ring)
 lassign $at(cascode_ring) x1 y1 x2
-vwire metal1 [expr {$x2 - 0.3}] [expr {[lindex $at(vss_ring) 3] - 0.3}] [expr {$y1 + 0.3}] 0.6
+set x [expr {min($x2, [lindex $at(vss_ring) 2]) - 0.3}]
+vwire metal1 $x [expr {[lindex $at(vss_ring) 3] - 0.3}] [expr {$y1 + 0.3}] 0.6
 pin vdd metal1 60.0 [expr {[lindex $at(vdd_ring) 3] - 0.3}]
 pin vss metal1 50.0 0.3
 
