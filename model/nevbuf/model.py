@@ -2,8 +2,9 @@
 
 Small-signal equations after Aminzadeh and Lotfi, "On the Power Efficiency of Cascode
 Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2,
-Eqs. (1) to (17), with node A's pole, node A' and the mirror's pole and zero added, and a
-large-signal step with the pair's steering and the class-A driver's cut-off.
+Eqs. (1) to (17), with node A's pole, node A', the cascoded mirror's nodes and the mirror's
+pole and zero added, a large-signal step with the pair's steering and the class-A driver's
+cut-off, and the DC gain and systematic offset from the devices' output conductances.
 """
 
 from __future__ import annotations
@@ -24,16 +25,25 @@ class Parameters:
     gmi is one input device's g_m, so GBW = gmi / C_C (Eq. 6). gmb and gmb2 are
     g_m + g_mb of M_B and M_B', and cl is the whole output node without C_C. ctail is
     the tail node with both gates at AC ground, cgs the part of it to each gate. cbo is the
-    driver's gate to drain capacitance, within cb and cl. gl is the output node's conductance and gsink the output sink's share of it. The
-    output sink's gate line loads the output as cx in series with rx. b_headroom is
-    how far node B can rise before the mirror's output device leaves saturation, and
-    mirror_vdsat its saturation voltage.
+    driver's gate to drain capacitance, within cb and cl. gl is the output node's
+    conductance and gsink the output sink's share of it. The output sink's gate line loads
+    the output as cx in series with rx.
+
+    The mirror is cascoded: gmm is its devices' transconductance with their degeneration,
+    cm the mirror gate node (the diode side's cascode drain), gmc and gmc2 the cascodes'
+    g_m + g_mb into their source nodes, and ccm and ccb those nodes' capacitances, ccb on
+    the node B side. i_mirror is the output side's current. b_headroom is how far node B
+    can rise before the output side's cascode leaves saturation, at cascode_vdsat, and
+    cb_headroom how far its source node can rise before the mirror device follows, at
+    mirror_vdsat.
     """
     gmi: float
     gmb: float
     gmb2: float
     gml: float
     gmm: float
+    gmc: float
+    gmc2: float
     gb: float
     gl: float
     gsink: float
@@ -42,6 +52,8 @@ class Parameters:
     cb: float
     cbo: float
     cm: float
+    ccm: float
+    ccb: float
     cc: float
     cl: float
     ctail: float
@@ -52,6 +64,8 @@ class Parameters:
     i_out: float
     i_mirror: float
     b_headroom: float
+    cascode_vdsat: float
+    cb_headroom: float
     mirror_vdsat: float
 
     def __post_init__(self):
@@ -135,15 +149,16 @@ def phase_margin_eq17(p: Parameters, beta: float = 1.0) -> float:
     return 90 - math.degrees(math.atan2(2 * xi * ratio, 1 - ratio ** 2))
 
 
-# extended model: nodes A, A', B, the output, the mirror, the tail and the sink's gate line
+# extended model: nodes A, A', B, the output, the cascoded mirror, the tail and the sink's
+# gate line
 
 # state order
-NODE_A, NODE_A2, NODE_B, NODE_OUT, MIRROR, TAIL, LINE = range(7)
-STATES = 7
+NODE_A, NODE_A2, NODE_B, NODE_OUT, MIRROR, NODE_CM, NODE_CB, TAIL, LINE = range(9)
+STATES = 9
 
 
 def _capacitance(p: Parameters) -> np.ndarray:
-    """Capacitance matrix; the mirror row holds its time constant C_M / g_mm."""
+    """Capacitance matrix."""
     e = np.zeros((STATES, STATES))
     e[NODE_A, NODE_A] = p.ca + p.cc
     e[NODE_A, NODE_OUT] = e[NODE_OUT, NODE_A] = -p.cc
@@ -151,7 +166,9 @@ def _capacitance(p: Parameters) -> np.ndarray:
     e[NODE_B, NODE_B] = p.cb
     e[NODE_B, NODE_OUT] = e[NODE_OUT, NODE_B] = -p.cbo
     e[NODE_OUT, NODE_OUT] = p.cl + p.cc
-    e[MIRROR, MIRROR] = p.cm / p.gmm
+    e[MIRROR, MIRROR] = p.cm
+    e[NODE_CM, NODE_CM] = p.ccm
+    e[NODE_CB, NODE_CB] = p.ccb
     e[TAIL, TAIL] = p.ctail
     e[TAIL, NODE_OUT] = e[NODE_OUT, TAIL] = -p.cgs
     e[NODE_OUT, NODE_OUT] += p.cgs
@@ -169,26 +186,39 @@ def _vin_coupling(p: Parameters) -> np.ndarray:
 def _conductance(p: Parameters) -> np.ndarray:
     """Jacobian of the node currents at the operating point, vin at AC ground.
 
-    The feedback input is the output itself, so this is the closed loop.
+    The feedback input is the output itself, so this is the closed loop. A rise of node A'
+    lets the mirror gate rise, which takes current out of node B.
     """
     j = np.zeros((STATES, STATES))
-    j[NODE_A, NODE_A] = -p.gmb
+
+    # pair and tail
     j[NODE_A, TAIL] = p.gmi
-    j[NODE_A2, NODE_A2] = -p.gmb2
     j[NODE_A2, TAIL] = p.gmi
     j[NODE_A2, NODE_OUT] = -p.gmi
     j[TAIL, TAIL] = -2 * p.gmi
     j[TAIL, NODE_OUT] = p.gmi
+
+    # M_B and M_B' into node B and the mirror gate
+    j[NODE_A, NODE_A] = -p.gmb
     j[NODE_B, NODE_A] = p.gmb
+    j[NODE_A2, NODE_A2] = -p.gmb2
+    j[MIRROR, NODE_A2] = p.gmb2
+
+    # mirror devices into the cascode sources, cascodes into the mirror gate and node B
+    j[NODE_CM, MIRROR] = -p.gmm
+    j[NODE_CB, MIRROR] = -p.gmm
+    j[NODE_CM, NODE_CM] = -p.gmc
+    j[MIRROR, NODE_CM] = p.gmc
+    j[NODE_CB, NODE_CB] = -p.gmc2
+    j[NODE_B, NODE_CB] = p.gmc2
+
+    # output stage and the sink's gate line
     j[NODE_B, NODE_B] = -p.gb
-    j[NODE_B, MIRROR] = 1.0
     j[NODE_OUT, NODE_B] = -p.gml
     j[NODE_OUT, NODE_OUT] = -p.gl - 1 / p.rx
     j[NODE_OUT, LINE] = 1 / p.rx
     j[LINE, NODE_OUT] = 1 / p.rx
     j[LINE, LINE] = -1 / p.rx
-    j[MIRROR, NODE_A2] = -p.gmb2
-    j[MIRROR, MIRROR] = -1.0
     return j
 
 
@@ -312,18 +342,32 @@ def _driver_current(p: Parameters, v_b: float) -> float:
     return p.i_out * (drive * drive if drive > 0 else 0.0) - p.i_out
 
 
-def _mirror_current(p: Parameters, v_b: float, signal_current: float) -> float:
-    """Change of the mirror's output current into node B, with its triode region."""
-    v_sd = p.b_headroom + p.mirror_vdsat - v_b
-    share = 1.0 if v_sd >= p.mirror_vdsat else max(0.0, 1 - (1 - v_sd / p.mirror_vdsat) ** 2)
-    return (p.i_mirror + signal_current) * share - p.i_mirror
+def _triode_share(v_sd: float, vdsat: float) -> float:
+    """Share of the saturated current that a device keeps at v_sd, square law in triode."""
+    if v_sd >= vdsat:
+        return 1.0
+    return max(0.0, 1 - (1 - v_sd / vdsat) ** 2)
+
+
+def _mirror_current(p: Parameters, v_m: float, v_cb: float) -> float:
+    """Change of the output side's mirror current into its cascode's source."""
+    v_sd = p.cb_headroom + p.mirror_vdsat - v_cb
+    return (p.i_mirror - p.gmm * v_m) * _triode_share(v_sd, p.mirror_vdsat) - p.i_mirror
+
+
+def _cascode_current(p: Parameters, v_cb: float, v_b: float) -> float:
+    """Change of the output side's cascode current into node B, with its triode region."""
+    v_sd = p.b_headroom + p.cascode_vdsat + v_cb - v_b
+    drive = max(0.0, p.i_mirror + p.gmc2 * v_cb)
+    return drive * _triode_share(v_sd, p.cascode_vdsat) - p.i_mirror
 
 
 def _linear_part(p: Parameters) -> np.ndarray:
     """The conductance matrix less the terms that the large-signal model replaces."""
     linear = _conductance(p)
     for row, column in ((NODE_A, TAIL), (NODE_A2, TAIL), (NODE_A2, NODE_OUT), (TAIL, TAIL),
-                        (TAIL, NODE_OUT), (NODE_OUT, NODE_B), (NODE_B, MIRROR)):
+                        (TAIL, NODE_OUT), (NODE_OUT, NODE_B), (NODE_CB, MIRROR),
+                        (NODE_CB, NODE_CB), (NODE_B, NODE_CB)):
         linear[row, column] = 0.0
     linear[NODE_OUT, NODE_OUT] = -1 / p.rx
     return linear
@@ -337,7 +381,13 @@ def _currents(p: Parameters, linear: np.ndarray, x: np.ndarray, vin: float) -> n
     current[NODE_A] += side_a
     current[NODE_A2] += side_a2
     current[TAIL] -= side_a + side_a2
-    current[NODE_B] += _mirror_current(p, x[NODE_B], x[MIRROR])
+
+    # output side of the mirror, which stops node B as its cascode and then itself leave
+    # saturation
+    mirror = _mirror_current(p, x[MIRROR], x[NODE_CB])
+    cascode = _cascode_current(p, x[NODE_CB], x[NODE_B])
+    current[NODE_CB] += mirror - cascode
+    current[NODE_B] += cascode
 
     # The driver's output conductance scales with its current, and is gone at cut-off.
     driver = _driver_current(p, x[NODE_B])
@@ -352,7 +402,8 @@ def large_step(p: Parameters, step: float, edge: float, rise_time: float, stop: 
 
     The figures p belong to the final level, so the run starts from the operating point
     at -step and ends at zero. The pair steers at most the tail current, the driver cuts
-    off when node B rises, and node B stops where the mirror leaves saturation.
+    off when node B rises, and node B stops where the mirror's output side leaves
+    saturation.
     """
     e_inverse = np.linalg.inv(_capacitance(p))
     start = -step
@@ -387,6 +438,111 @@ def settling_time(t: np.ndarray, v: np.ndarray, step: float, edge: float,
     direction = "rise" if step > 0 else "fall"
     return settling(t, v, edge, t[-1], band=band, initial=float(v[0]), direction=direction,
                     what=f"model {direction}")
+
+
+# DC gain and systematic offset
+
+@dataclass(frozen=True)
+class DcFigures:
+    """Operating-point figures of the low-frequency gain, S and Ohm.
+
+    Each g_m of a device whose source moves includes its g_mb. gmi and gds_pair are one
+    input device's, gds_sink one folding sink's, and the cascode, mirror cascode and mirror
+    figures those of the node B side. r_degeneration is the mirror's source resistor.
+    """
+    gmi: float
+    gds_pair: float
+    gds_sink: float
+    gm_cascode: float
+    gds_cascode: float
+    gm_mirror_cascode: float
+    gds_mirror_cascode: float
+    gm_mirror: float
+    gds_mirror: float
+    r_degeneration: float
+    gml: float
+    gds_driver: float
+    gds_output_sink: float
+
+    def __post_init__(self):
+        for name, value in self.__dict__.items():
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"DC figure {name} = {value!r} is not a positive number")
+
+
+@dataclass(frozen=True)
+class DcGain:
+    """Node B's conductance in its parts, and the gain of each stage."""
+    g_up: float
+    g_down: float
+    g_mirrored: float
+    stage1: float
+    stage2: float
+
+    @property
+    def g_node_b(self) -> float:
+        return self.g_up + self.g_down + self.g_mirrored
+
+    @property
+    def gain(self) -> float:
+        return self.stage1 * self.stage2
+
+
+def stacked_resistance(r_source: float, gm: float, gds: float) -> float:
+    """Output resistance of a device over r_source: r_o + r_source + g_m r_o r_source."""
+    return (1 + (gm + gds) * r_source) / gds
+
+
+def open_loop_gain(d: DcFigures) -> DcGain:
+    """Open-loop DC gain g_mi R_B g_mL R_L from the devices' output conductances.
+
+    Looking up, node B sees the cascode over the degenerated mirror device. Looking down it
+    sees M_B over node A, where the sink and the input device's drain conductance meet. The
+    tail follows node A by half, so the input device's g_ds acts as g_ds / 2 at node A and
+    passes the other half of its current to node A'. The mirror returns that share onto
+    node B, which is g_mirrored.
+    """
+    r_up = stacked_resistance(stacked_resistance(d.r_degeneration, d.gm_mirror, d.gds_mirror),
+                              d.gm_mirror_cascode, d.gds_mirror_cascode)
+    r_a = 1 / (d.gds_sink + d.gds_pair / 2)
+    g_down = 1 / stacked_resistance(r_a, d.gm_cascode, d.gds_cascode)
+    g_mirrored = g_down * r_a * d.gds_pair / 2
+    r_b = 1 / (1 / r_up + g_down + g_mirrored)
+    return DcGain(1 / r_up, g_down, g_mirrored, d.gmi * r_b,
+                  d.gml / (d.gds_driver + d.gds_output_sink))
+
+
+def systematic_offset(node_b_side: DcFigures, mirror_side: DcFigures,
+                      b_over_m: float) -> dict[str, float]:
+    """Systematic input offset vout - vin of the follower, V, by the path it takes.
+
+    b_over_m is V(B) - V(m) at the operating point. Both sides of the folded cascode are
+    alike when node B sits at the mirror gate, so the pair must supply the current that
+    this gap drives through node B's conductance, and the offset is the gap over stage 1's
+    gain. Node B is read at the output level, where the output stage's finite gain put it,
+    so the follower's gain error is in this figure and is not added again.
+
+    The node B side's devices sit at one end of the gap and the diode side's at the other,
+    so each conductance is the mean of the two sides' figures.
+    """
+    gains = [open_loop_gain(side) for side in (node_b_side, mirror_side)]
+    gmi = (node_b_side.gmi + mirror_side.gmi) / 2
+    return {path: b_over_m * sum(getattr(gain, f"g_{path}") for gain in gains) / 2 / gmi
+            for path in ("up", "down", "mirrored")}
+
+
+def cascode_offset_gains(d: DcFigures) -> tuple[float, float]:
+    """Input-referred gains of a threshold shift in M_B and in the mirror's cascode.
+
+    A cascode moves its current only as far as its source node lets it, so each gain is
+    about the source node's conductance over g_mi. g_m + g_mb stands for g_m in the
+    numerator, which bounds both from above.
+    """
+    r_a = 1 / (d.gds_sink + d.gds_pair / 2)
+    cascode = d.gm_cascode / (1 + d.gm_cascode * r_a) * (1 + r_a * d.gds_pair / 2)
+    r_mirror = stacked_resistance(d.r_degeneration, d.gm_mirror, d.gds_mirror)
+    mirror_cascode = d.gm_mirror_cascode / (1 + d.gm_mirror_cascode * r_mirror)
+    return cascode / d.gmi, mirror_cascode / d.gmi
 
 
 # input offset

@@ -25,6 +25,7 @@ from .rawfile import RawFileError, read_raw  # noqa: E402
 RISE_AT, FALL_AT, END = 0.2e-6, 1.2e-6, 2.2e-6
 EDGE = 2e-9
 LOW, HIGH = 0.15, 0.65
+OFFSET_VIN = 0.4
 CLOAD = 10e-12
 LOADS = (2e-12, 10e-12, 20e-12)
 
@@ -120,11 +121,22 @@ def core_devices(netlist: Path, top: str = "nevbuf_core", prefix: str = "xdut.xc
 
 ROLES = {
     "pair": lambda d: d.kind == "pfet" and d.gate == "vin" and d.drain != d.source,
+    "pair2": lambda d: d.kind == "pfet" and d.gate == "fb" and d.drain != d.source,
     "tail": lambda d: d.kind == "pfet" and d.gate == "vbp",
     "sink": lambda d: d.kind == "nfet" and d.gate == "vbn" and "a" in (d.drain, d.source),
+    "sink2": lambda d: (d.kind == "nfet" and d.gate == "vbn"
+                        and "xstage1_a2" in (d.drain, d.source)),
     "cascode": lambda d: d.kind == "nfet" and d.gate == "vbnc" and "a" in (d.drain, d.source),
+    "cascode2": lambda d: (d.kind == "nfet" and d.gate == "vbnc"
+                           and "xstage1_a2" in (d.drain, d.source)),
     "mirror": lambda d: (d.kind == "pfet" and d.gate == "xstage1_m"
-                         and "b" in (d.drain, d.source)),
+                         and "xstage1_cb" in (d.drain, d.source)),
+    "diode": lambda d: (d.kind == "pfet" and d.gate == "xstage1_m"
+                        and "xstage1_cm" in (d.drain, d.source)),
+    "mirror_cascode": lambda d: (d.kind == "pfet" and d.gate == "vbpc"
+                                 and "b" in (d.drain, d.source)),
+    "diode_cascode": lambda d: (d.kind == "pfet" and d.gate == "vbpc"
+                                and "xstage1_m" in (d.drain, d.source)),
     "driver": lambda d: d.kind == "pfet" and d.gate == "b",
     "output_sink": lambda d: d.kind == "nfet" and d.gate == "vbo",
 }
@@ -138,27 +150,62 @@ def roles(devices: list[Device]) -> dict[str, list[Device]]:
     return grouped
 
 
-# block bench: operating point and node admittances
+# block benches: operating point and node admittances
+
+def operating_point(grouped: dict[str, list[Device]], nodes: dict[str, str]) -> str:
+    """Control lines that print each role's current, g_m, g_mb and g_ds, and node voltages."""
+    lines = []
+    for role, members in grouped.items():
+        for figure in ("id", "gm", "gmbs", "gds"):
+            lines.append(f"let {figure}_{role} = 0")
+            lines += [f"let {figure}_{role} = {figure}_{role} + abs({device.inner}[{figure}])"
+                      for device in members]
+        lines += [f"let scaled = 1e6*id_{role}", f'echo "id_{role}_ua = $&scaled"']
+        for figure in ("gm", "gmbs", "gds"):
+            lines += [f"let scaled = 1e6*{figure}_{role}", f'echo "{figure}_{role}_us = $&scaled"']
+    lines.append(f"let cascode_vdsat = abs({grouped['mirror_cascode'][0].inner}[vdsat])")
+    lines.append(f"let vdsat = abs({grouped['mirror'][0].inner}[vdsat])")
+    lines += ['echo "cascode_vdsat_v = $&cascode_vdsat"', 'echo "mirror_vdsat_v = $&vdsat"']
+    for key in ("m", "cb", "sb", "sm"):
+        lines += [f"let v_{key} = v(xdut.xcore.{nodes[key]})", f'echo "v_{key}_v = $&v_{key}"']
+    lines += ["let v_b = v(xdut.b)", 'echo "v_b_v = $&v_b"',
+              "let v_out = v(vout)", 'echo "vout_v = $&v_out"',
+              "let v_in = v(vin)", 'echo "vin_v = $&v_in"',
+              "let r_mirror = (v(vdd) - v_sb)/id_mirror", 'echo "r_mirror_ohm = $&r_mirror"',
+              "let r_diode = (v(vdd) - v_sm)/id_diode", 'echo "r_diode_ohm = $&r_diode"',
+              "let headroom = v_cb - v_b - cascode_vdsat", 'echo "b_headroom_v = $&headroom"',
+              "let headroom = v_sb - v_cb - vdsat", 'echo "cb_headroom_v = $&headroom"']
+    return "\n".join(lines)
+
+
+def operating_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[str, str],
+                   vin: float) -> str:
+    """Operating point of the follower alone, with the devices' figures."""
+    return f"""nevbuf model operating point, vin = {vin}
+{setup.includes()}
+.param vdd={setup.vdd}
+
+{SOURCES}
+* DAC source, 2 kOhm
+vsrc src 0 dc {vin}
+rsrc src vin 2k
+
+xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+cload vout 0 {CLOAD}
+
+.control
+op
+{operating_point(grouped, nodes)}
+.endc
+.end
+"""
+
 
 def parameter_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[str, str],
                    vin: float) -> str:
-    """Operating point, device currents and the small-signal figures of the model."""
-    sums = []
-    for role, members in grouped.items():
-        sums += [f"let id_{role} = 0", f"let gm_{role} = 0"]
-        for device in members:
-            sums.append(f"let id_{role} = id_{role} + abs({device.inner}[id])")
-            sums.append(f"let gm_{role} = gm_{role} + {device.inner}[gm]")
-        sums += [f"let scaled = 1e6*id_{role}", f'echo "id_{role}_ua = $&scaled"',
-                 f"let scaled = 1e6*gm_{role}", f'echo "gm_{role}_us = $&scaled"']
-    sums.append("let gds_sink = 0")
-    for device in grouped["output_sink"]:
-        sums.append(f"let gds_sink = gds_sink + {device.inner}[gds]")
-    sums.append('echo "gds_output_sink_s = $&gds_sink"')
-    first_mirror = grouped["mirror"][0].inner
-    sums += [f"let vdsat = abs({first_mirror}[vdsat])", 'echo "mirror_vdsat_v = $&vdsat"']
-    sums_text = "\n".join(sums)
-    a2, mirror, sb, tail = nodes["a2"], nodes["m"], nodes["sb"], nodes["tail"]
+    """Operating point, device figures and the small-signal figures of the model."""
+    a2, mirror, tail = nodes["a2"], nodes["m"], nodes["tail"]
+    cm, cb = nodes["cm"], nodes["cb"]
     output_points = "\n".join(
         f"ac lin 1 {point} {point}\n"
         f"let cout = imag(1/v(vout))/(2*pi*{point}) - $cc_value - {CLOAD}\n"
@@ -181,6 +228,8 @@ ia 0 xdut.xcore.a dc 0 ac 0
 ia2 0 xdut.xcore.{a2} dc 0 ac 0
 ib 0 xdut.b dc 0 ac 0
 im 0 xdut.xcore.{mirror} dc 0 ac 0
+icm 0 xdut.xcore.{cm} dc 0 ac 0
+icb 0 xdut.xcore.{cb} dc 0 ac 0
 io 0 vout dc 0 ac 0
 it 0 xdut.xcore.{tail} dc 0 ac 0
 cha xdut.xcore.a ha 1e-18
@@ -189,9 +238,13 @@ vht ht 0 0
 vha ha 0 0
 chb xdut.b 0 1e-18
 chm xdut.xcore.{mirror} 0 1e-18
+chcm xdut.xcore.{cm} 0 1e-18
+chcb xdut.xcore.{cb} hcb 1e-18
+vhcb hcb 0 0
 cho vout ho 1e-18
 vho ho 0 0
 chc xdut.vbnc 0 1e-18
+chpc xdut.vbpc 0 1e-18
 
 xdut vdd 0 vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {CLOAD}
@@ -199,28 +252,22 @@ cload vout 0 {CLOAD}
 .options reltol=1e-4
 .control
 op
-{sums_text}
-let v_sb = v(xdut.xcore.{sb})
-let r_mirror = (v(vdd) - v_sb)/id_mirror
-echo "r_mirror_ohm = $&r_mirror"
-let v_out = v(vout)
-echo "vout_v = $&v_out"
-let headroom = v_sb - v(xdut.b) - vdsat
-echo "b_headroom_v = $&headroom"
+{operating_point(grouped, nodes)}
 
-* g_mi: input device current into held node A
+* g_mi: input device current into held node A, both cascode gate lines held
 alter @vsrc[acmag] = 1
 alter cfb = 1
 alter cha = 1
 alter chb = 1
 alter cho = 1
 alter chc = 1
+alter chpc = 1
 ac lin 1 1k 1k
 let gmi = 2*abs(i(vha))/abs(v(vin))
 echo "gmi_s = $&gmi"
 alter @vsrc[acmag] = 0
 
-* g_mB, C_A and C_C from node A with the output, node B and the cascode gate held
+* g_mB, C_A and C_C from node A with the output and node B held
 alter cha = 1e-18
 alter @ia[acmag] = 1
 ac lin 1 1k 1k
@@ -235,7 +282,7 @@ let ca = imag(1/v(xdut.xcore.a))/(2*pi*1e8) - $cc_value
 echo "ca_f = $&ca"
 alter @ia[acmag] = 0
 
-* node A' with the mirror node held
+* node A' with the mirror gate held
 alter chm = 1
 alter @ia2[acmag] = 1
 ac lin 1 1k 1k
@@ -245,19 +292,45 @@ ac lin 1 100meg 100meg
 let ca2 = imag(1/v(xdut.xcore.{a2}))/(2*pi*1e8)
 echo "ca2_f = $&ca2"
 alter @ia2[acmag] = 0
+
+* cascode source on the diode side with the mirror gate held
+alter @icm[acmag] = 1
+ac lin 1 1k 1k
+let gmc = real(1/v(xdut.xcore.{cm}))
+echo "gmc_s = $&gmc"
+ac lin 1 100meg 100meg
+let ccm = imag(1/v(xdut.xcore.{cm}))/(2*pi*1e8)
+echo "ccm_f = $&ccm"
+alter @icm[acmag] = 0
+
+* cascode source on the node B side with the mirror gate and node B held
+alter @icb[acmag] = 1
+ac lin 1 1k 1k
+let gmc2 = real(1/v(xdut.xcore.{cb}))
+echo "gmc2_s = $&gmc2"
+ac lin 1 100meg 100meg
+let ccb = imag(1/v(xdut.xcore.{cb}))/(2*pi*1e8)
+echo "ccb_f = $&ccb"
+alter @icb[acmag] = 0
 alter chm = 1e-18
 
-* mirror node with node B held
+* mirror gate: g_m into the held source of the node B side's cascode, and C_M with both
+* cascode sources and node B held
+alter chcm = 1
+alter chcb = 1
 alter @im[acmag] = 1
 ac lin 1 1k 1k
-let gmm = real(1/v(xdut.xcore.{mirror}))
+let gmm = abs(i(vhcb))/abs(v(xdut.xcore.{mirror}))
 echo "gmm_s = $&gmm"
 ac lin 1 10meg 10meg
 let cm = imag(1/v(xdut.xcore.{mirror}))/(2*pi*1e7)
 echo "cm_f = $&cm"
 alter @im[acmag] = 0
+alter chcm = 1e-18
+alter chcb = 1e-18
 
-* node B: g_mL into the held output, R_oB with node A free, C_B with it held
+* node B: g_mL into the held output, R_oB with every stage-1 node free, C_B with node A and
+* the cascode source held
 alter chb = 1e-18
 alter @ib[acmag] = 1
 ac lin 1 1k 1k
@@ -266,12 +339,14 @@ let gml = abs(i(vho))/abs(v(xdut.b))
 echo "gb_s = $&gb"
 echo "gml_s = $&gml"
 alter cha = 1
+alter chcb = 1
 ac lin 1 10meg 10meg
 let cb = imag(1/v(xdut.b))/(2*pi*1e7)
 echo "cb_f = $&cb"
 let cbo = imag(i(vho)/v(xdut.b))/(2*pi*1e7)
 echo "cbo_f = $&cbo"
 alter @ib[acmag] = 0
+alter chcb = 1e-18
 
 * output node with node B and node A held, at three frequencies for the sink's gate line
 alter chb = 1
@@ -302,12 +377,55 @@ echo "ctail_f = $&ctail"
 """
 
 
+# roles of each side of the folded cascode, node B's and the diode's
+SIDES = {
+    "b": {"pair": "pair", "sink": "sink", "cascode": "cascode",
+          "mirror_cascode": "mirror_cascode", "mirror": "mirror", "resistor": "r_mirror"},
+    "m": {"pair": "pair2", "sink": "sink2", "cascode": "cascode2",
+          "mirror_cascode": "diode_cascode", "mirror": "diode", "resistor": "r_diode"},
+}
+
+
+def dc_figures(log_path: Path) -> tuple[dict[str, model.DcFigures], dict[str, float]]:
+    """Each side's DC figures, and the node voltages, from an operating point's log."""
+    names = ["v_b_v", "v_m_v", "vout_v", "vin_v"]
+    for side in SIDES.values():
+        names.append(f"{side['resistor']}_ohm")
+        for key in ("pair", "sink", "cascode", "mirror_cascode", "mirror"):
+            names += [f"{figure}_{side[key]}_us" for figure in ("gm", "gmbs", "gds")]
+    names += [f"{figure}_{role}_us"
+              for role in ("driver", "output_sink") for figure in ("gm", "gds")]
+    figures = {name: read_figure(log_path, name) for name in names}
+
+    def siemens(role: str, figure: str) -> float:
+        return figures[f"{figure}_{role}_us"] * 1e-6
+
+    def with_body(role: str) -> float:
+        return siemens(role, "gm") + siemens(role, "gmbs")
+
+    sides = {}
+    for name, side in SIDES.items():
+        sides[name] = model.DcFigures(
+            gmi=siemens(side["pair"], "gm"), gds_pair=siemens(side["pair"], "gds"),
+            gds_sink=siemens(side["sink"], "gds"),
+            gm_cascode=with_body(side["cascode"]), gds_cascode=siemens(side["cascode"], "gds"),
+            gm_mirror_cascode=with_body(side["mirror_cascode"]),
+            gds_mirror_cascode=siemens(side["mirror_cascode"], "gds"),
+            gm_mirror=with_body(side["mirror"]), gds_mirror=siemens(side["mirror"], "gds"),
+            r_degeneration=figures[f"{side['resistor']}_ohm"],
+            gml=siemens("driver", "gm"), gds_driver=siemens("driver", "gds"),
+            gds_output_sink=siemens("output_sink", "gds"))
+    return sides, figures
+
+
 def read_parameters(log_path: Path, cload: float = CLOAD):
-    names = ["gmi_s", "gmb_s", "gmb2_s", "gml_s", "gmm_s", "gb_s", "gl_s", "ca_f", "ca2_f",
-             "cb_f", "cbo_f", "cm_f", "cc_f", "ctail_f", "cgs_f", "cout_1meg_f", "cout_30meg_f", "cout_300meg_f",
+    names = ["gmi_s", "gmb_s", "gmb2_s", "gml_s", "gmm_s", "gmc_s", "gmc2_s", "gb_s", "gl_s",
+             "ca_f", "ca2_f", "cb_f", "cbo_f", "cm_f", "ccm_f", "ccb_f", "cc_f", "ctail_f",
+             "cgs_f", "cout_1meg_f", "cout_30meg_f", "cout_300meg_f",
              "id_tail_ua", "id_output_sink_ua", "id_driver_ua", "id_cascode_ua", "id_sink_ua",
              "id_pair_ua", "id_mirror_ua", "gm_pair_us", "gm_sink_us", "gm_mirror_us",
-             "r_mirror_ohm", "vout_v", "b_headroom_v", "mirror_vdsat_v", "gds_output_sink_s"]
+             "r_mirror_ohm", "vout_v", "b_headroom_v", "cb_headroom_v", "cascode_vdsat_v",
+             "mirror_vdsat_v", "gds_output_sink_us"]
     figures = {name: read_figure(log_path, name) for name in names}
 
     # sink gate line as C_X in series with R_X, from the output's capacitance at three points
@@ -321,13 +439,16 @@ def read_parameters(log_path: Path, cload: float = CLOAD):
 
     parameters = model.Parameters(
         gmi=figures["gmi_s"], gmb=figures["gmb_s"], gmb2=figures["gmb2_s"],
-        gml=figures["gml_s"], gmm=figures["gmm_s"], gb=figures["gb_s"], gl=figures["gl_s"],
-        gsink=figures["gds_output_sink_s"],
-        ca=figures["ca_f"], ca2=figures["ca2_f"], cb=figures["cb_f"], cbo=figures["cbo_f"], cm=figures["cm_f"],
-        cc=figures["cc_f"], cl=cload + c_high, ctail=figures["ctail_f"], cgs=figures["cgs_f"], cx=c_line, rx=r_line,
-        i_tail=figures["id_tail_ua"] * 1e-6, i_out=figures["id_output_sink_ua"] * 1e-6,
-        i_mirror=figures["id_mirror_ua"] * 1e-6, b_headroom=figures["b_headroom_v"],
-        mirror_vdsat=figures["mirror_vdsat_v"])
+        gml=figures["gml_s"], gmm=figures["gmm_s"], gmc=figures["gmc_s"],
+        gmc2=figures["gmc2_s"], gb=figures["gb_s"], gl=figures["gl_s"],
+        gsink=figures["gds_output_sink_us"] * 1e-6,
+        ca=figures["ca_f"], ca2=figures["ca2_f"], cb=figures["cb_f"], cbo=figures["cbo_f"],
+        cm=figures["cm_f"], ccm=figures["ccm_f"], ccb=figures["ccb_f"], cc=figures["cc_f"],
+        cl=cload + c_high, ctail=figures["ctail_f"], cgs=figures["cgs_f"], cx=c_line,
+        rx=r_line, i_tail=figures["id_tail_ua"] * 1e-6,
+        i_out=figures["id_output_sink_ua"] * 1e-6, i_mirror=figures["id_mirror_ua"] * 1e-6,
+        b_headroom=figures["b_headroom_v"], cascode_vdsat=figures["cascode_vdsat_v"],
+        cb_headroom=figures["cb_headroom_v"], mirror_vdsat=figures["mirror_vdsat_v"])
     return parameters, figures
 
 
@@ -340,11 +461,11 @@ def loop_deck(setup: Setup, vin: float) -> str:
         runs.append(f"""alter cload = {load}
 alter @vlg[acmag] = 1
 alter @ilg[acmag] = 0
-ac dec 40 1k 2g
+ac dec 40 10 2g
 write loop_v_{tag}.raw v(lx) v(ly) i(vlg)
 alter @vlg[acmag] = 0
 alter @ilg[acmag] = 1
-ac dec 40 1k 2g
+ac dec 40 10 2g
 write loop_i_{tag}.raw v(lx) v(ly) i(vlg)""")
     body = "\n\n".join(runs)
     return f"""nevbuf model loop gain by double injection, vin = {vin}
@@ -398,18 +519,26 @@ def kit_slopes() -> dict[str, float]:
     return slopes
 
 
-def offset_groups(grouped, figures) -> list[model.OffsetGroup]:
+def offset_groups(grouped, figures, dc: model.DcFigures) -> list[model.OffsetGroup]:
     slopes = kit_slopes()
     gmi = figures["gm_pair_us"]
     mirror_gm = figures["gm_mirror_us"] * 1e-6
     mirror_gain = mirror_gm / (1 + mirror_gm * figures["r_mirror_ohm"]) / (gmi * 1e-6)
-    area = {role: sum(d.area for d in grouped[role]) for role in ("pair", "sink", "mirror")}
+    cascode_gain, mirror_cascode_gain = model.cascode_offset_gains(dc)
+    roles_by_group = {"pair": "pair", "sinks": "sink", "mirror": "mirror",
+                      "cascodes": "cascode", "mirror_cascodes": "mirror_cascode"}
+    area = {group: sum(d.area for d in grouped[role]) for group, role in roles_by_group.items()}
     return [
         model.OffsetGroup("pair", model.pelgrom_sigma(slopes["pfet"], area["pair"]), 1.0),
-        model.OffsetGroup("sinks", model.pelgrom_sigma(slopes["nfet"], area["sink"]),
+        model.OffsetGroup("sinks", model.pelgrom_sigma(slopes["nfet"], area["sinks"]),
                           figures["gm_sink_us"] / gmi),
         model.OffsetGroup("mirror", model.pelgrom_sigma(slopes["pfet"], area["mirror"]),
                           mirror_gain),
+        model.OffsetGroup("cascodes", model.pelgrom_sigma(slopes["nfet"], area["cascodes"]),
+                          cascode_gain),
+        model.OffsetGroup("mirror_cascodes",
+                          model.pelgrom_sigma(slopes["pfet"], area["mirror_cascodes"]),
+                          mirror_cascode_gain),
     ]
 
 
@@ -431,8 +560,15 @@ def main() -> int:
             tag = f"params_{int(round(vin * 100)):03d}"
             run(parameter_deck(setup, grouped, nodes, vin), tag, setup.folder)
             parameters[vin] = read_parameters(setup.folder / f"{tag}.log")
-        high, figures = parameters[HIGH]
+        high, _ = parameters[HIGH]
         low, _ = parameters[LOW]
+        dc_low, _ = dc_figures(setup.folder / "params_015.log")
+
+        # operating point at mid-range for the offset, and the offset bench's own deck
+        run(operating_deck(setup, grouped, nodes, OFFSET_VIN), "op_040", setup.folder)
+        dc_mid, mid = dc_figures(setup.folder / "op_040.log")
+        run(bench_deck(setup, setup.root / "benches" / "offset.sp"), "offset", setup.folder)
+        offset_mv = read_figure(setup.folder / "offset.log", "offset_mv")
 
         # transistor settling
         run(bench_deck(setup, setup.root / "benches" / "settle.sp"), "settle", setup.folder)
@@ -471,12 +607,13 @@ def main() -> int:
         return 1
 
     # parameters at the top of the range
-    for name in ("gmi", "gmb", "gmb2", "gml", "gmm", "gb", "gl", "gsink"):
+    for name in ("gmi", "gmb", "gmb2", "gml", "gmm", "gmc", "gmc2", "gb", "gl", "gsink"):
         emit(f"{name}_us_065", getattr(high, name) * 1e6)
-    for name in ("ca", "ca2", "cb", "cbo", "cm", "cc", "cl", "ctail", "cgs", "cx"):
+    for name in ("ca", "ca2", "cb", "cbo", "cm", "ccm", "ccb", "cc", "cl", "ctail", "cgs", "cx"):
         emit(f"{name}_pf_065", getattr(high, name) * 1e12)
     emit("rx_kohm_065", high.rx * 1e-3)
     emit("b_headroom_v_065", high.b_headroom)
+    emit("cb_headroom_v_065", high.cb_headroom)
     emit("i_tail_ua_065", high.i_tail * 1e6)
     emit("i_out_ua_065", high.i_out * 1e6)
     emit("i_out_ua_015", low.i_out * 1e6)
@@ -532,8 +669,30 @@ def main() -> int:
             progress(f"{tag}: the loop phase never reaches -180 deg, so omega'n and xi' of the "
                      "run are not read")
 
-    # offset
-    groups = offset_groups(grouped, figures)
+    # DC gain at the bottom of the range: devices, node admittances (Eq. (3)) and loop gain
+    gain = model.open_loop_gain(dc_low["b"])
+    emit("r_b_up_model_mohm", 1e-6 / gain.g_up)
+    emit("r_b_down_model_mohm", 1e-6 / gain.g_down)
+    emit("r_b_mirrored_model_mohm", 1e-6 / gain.g_mirrored)
+    emit("r_b_model_mohm", 1e-6 / gain.g_node_b)
+    emit("r_b_mohm", 1e-6 / low.gb)
+    emit("dc_gain_stage1_model_db", 20 * math.log10(gain.stage1))
+    emit("dc_gain_stage2_model_db", 20 * math.log10(gain.stage2))
+    emit("dc_gain_model_db", 20 * math.log10(gain.gain))
+    emit("dc_gain_eq3_db", 20 * math.log10(model.dc_gain(low)))
+    emit("dc_gain_db", measured[CLOAD].dc_gain_db)
+
+    # systematic offset at mid-range, model terms beside the offset bench's deck
+    b_over_m = mid["v_b_v"] - mid["v_m_v"]
+    terms = model.systematic_offset(dc_mid["b"], dc_mid["m"], b_over_m)
+    emit("b_over_m_mv", b_over_m * 1e3)
+    for path, value in terms.items():
+        emit(f"offset_systematic_{path}_model_mv", value * 1e3)
+    emit("offset_systematic_model_mv", sum(terms.values()) * 1e3)
+    emit("offset_systematic_mv", offset_mv)
+
+    # offset sigma
+    groups = offset_groups(grouped, mid, dc_mid["b"])
     for group in groups:
         emit(f"offset_{group.name}_mv", group.sigma_input * 1e3)
     emit("model_offset_mv", model.offset_sigma(groups) * 1e3)
@@ -552,7 +711,8 @@ def main() -> int:
 
 
 # internal nets of the core as the extraction names them
-NODES = {"a2": "xstage1_a2", "m": "xstage1_m", "sb": "xstage1_sb", "tail": "xstage1_tail"}
+NODES = {"a2": "xstage1_a2", "m": "xstage1_m", "sb": "xstage1_sb", "tail": "xstage1_tail",
+         "sm": "xstage1_sm", "cm": "xstage1_cm", "cb": "xstage1_cb"}
 
 
 if __name__ == "__main__":
