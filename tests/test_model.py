@@ -16,7 +16,7 @@ TINY = 1e-22
 TWO_POLE = model.Parameters(
     gmi=100e-6, gmb=1.0, gmb2=1.0, gml=1e-3, gmm=1.0, gmc=1.0, gmc2=1.0, gb=1e-6, gl=1e-4,
     gsink=5e-5, ca=TINY, ca2=TINY, cb=1e-12, cbo=TINY, cm=TINY, ccm=TINY, ccb=TINY, cc=TINY,
-    cl=1e-12, ctail=TINY, cgs=TINY, cx=TINY, rx=1.0, i_tail=1.0, i_out=1.0, i_mirror=1.0,
+    cl=1e-12, ctail=TINY, cgs=TINY, cgd=TINY, cx=TINY, rx=1.0, i_tail=1.0, i_out=1.0, i_mirror=1.0,
     b_headroom=10.0, cascode_vdsat=0.1, cb_headroom=10.0, mirror_vdsat=0.1)
 
 # figures of the order of the buffer's at tt
@@ -24,7 +24,7 @@ BUFFER = model.Parameters(
     gmi=223e-6, gmb=1.39e-3, gmb2=1.39e-3, gml=2.27e-3, gmm=224e-6, gmc=1.03e-3,
     gmc2=1.03e-3, gb=0.30e-6, gl=75e-6, gsink=40e-6, ca=0.55e-12, ca2=0.52e-12,
     cb=0.23e-12, cbo=45e-15, cm=0.63e-12, ccm=0.26e-12, ccb=0.26e-12, cc=2.0e-12,
-    cl=10.3e-12, ctail=0.68e-12, cgs=0.30e-12, cx=4.4e-12, rx=2.6e3, i_tail=31.2e-6,
+    cl=10.3e-12, ctail=0.68e-12, cgs=0.30e-12, cgd=82e-15, cx=4.4e-12, rx=2.6e3, i_tail=31.2e-6,
     i_out=174e-6, i_mirror=55e-6, b_headroom=0.58, cascode_vdsat=0.10, cb_headroom=0.15,
     mirror_vdsat=0.077)
 
@@ -79,7 +79,7 @@ def test_extended_model_reduces_to_eq1():
     # Above it they part: half the signal reaches node B through the mirror and skips
     # node A, which moves the zeros of this single-ended stage away from Eq. (4).
     p = replace(BUFFER, ca=TINY, ca2=TINY, cm=TINY, ccm=TINY, ccb=TINY, ctail=TINY, cgs=TINY,
-                cbo=TINY, cx=TINY, gmm=1.0, gmb2=1.0, gmc=1.0, gmc2=1.0)
+                cgd=TINY, cbo=TINY, cx=TINY, gmm=1.0, gmb2=1.0, gmc=1.0, gmc2=1.0)
     frequency = np.logspace(3, 7, 13)
     numerator, denominator = model.eq1(p)
     s = 2j * np.pi * frequency
@@ -174,6 +174,26 @@ def test_cascoded_mirror_transfer():
         assert found == pytest.approx(expected, rel=1e-9)
     # a rise of node A' takes current out of node B
     assert model._conductance(p)[model.MIRROR, model.NODE_A2] == pytest.approx(p.gmb2)
+
+
+def test_gate_drain_capacitance_of_the_feedback_device():
+    print("input device's C_gd: s C_gd - g_mi into node A' per volt on fb")
+    cgd = 0.1e-12
+    p, bare = replace(BUFFER, cgd=cgd), replace(BUFFER, cgd=TINY)
+    e, j = model._open(p)
+    assert np.allclose(e, model._open(bare)[0], rtol=0, atol=1e-20)
+    frequency = np.array([1e6, 16e6, 100e6])
+    added = model.loop_gain(p, frequency) - model.loop_gain(bare, frequency)
+    for f, difference in zip(frequency, added):
+        s = 2j * math.pi * f
+        unit = np.zeros(model.STATES)
+        unit[model.NODE_A2] = 1.0
+        through_a2 = np.linalg.solve(s * e - j, unit)[model.NODE_OUT]
+        assert difference == pytest.approx(-s * (cgd - TINY) * through_a2, rel=1e-9)
+    # closed, the capacitance joins node A' to the output and node A to vin
+    closed = model._capacitance(p)
+    assert closed[model.NODE_A2, model.NODE_OUT] == pytest.approx(-cgd)
+    assert model._vin_coupling(p)[model.NODE_A] == pytest.approx(cgd)
 
 
 def test_large_signal_currents_match_the_small_signal_matrix():

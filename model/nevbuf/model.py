@@ -2,8 +2,8 @@
 
 Small-signal equations after Aminzadeh and Lotfi, "On the Power Efficiency of Cascode
 Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2,
-Eqs. (1) to (17), with node A's pole, node A', the cascoded mirror's nodes and the mirror's
-pole and zero added, a large-signal step with the pair's steering and the class-A driver's
+Eqs. (1) to (17), with node A's pole, node A', the cascoded mirror's nodes, the mirror's
+pole and zero and the input devices' gate-drain capacitance added, a large-signal step with the pair's steering and the class-A driver's
 cut-off, and the DC gain and systematic offset from the devices' output conductances.
 """
 
@@ -24,7 +24,8 @@ class Parameters:
 
     gmi is one input device's g_m, so GBW = gmi / C_C (Eq. 6). gmb and gmb2 are
     g_m + g_mb of M_B and M_B', and cl is the whole output node without C_C. ctail is
-    the tail node with both gates at AC ground, cgs the part of it to each gate. cbo is the
+    the tail node with both gates at AC ground, cgs the part of it to each gate, and cgd
+    each input device's gate to drain capacitance, within ca and ca2. cbo is the
     driver's gate to drain capacitance, within cb and cl. gl is the output node's
     conductance and gsink the output sink's share of it. The output sink's gate line loads
     the output as cx in series with rx.
@@ -58,6 +59,7 @@ class Parameters:
     cl: float
     ctail: float
     cgs: float
+    cgd: float
     cx: float
     rx: float
     i_tail: float
@@ -171,15 +173,25 @@ def _capacitance(p: Parameters) -> np.ndarray:
     e[NODE_CB, NODE_CB] = p.ccb
     e[TAIL, TAIL] = p.ctail
     e[TAIL, NODE_OUT] = e[NODE_OUT, TAIL] = -p.cgs
-    e[NODE_OUT, NODE_OUT] += p.cgs
+    e[NODE_A2, NODE_OUT] = e[NODE_OUT, NODE_A2] = -p.cgd
+    e[NODE_OUT, NODE_OUT] += p.cgs + p.cgd
     e[LINE, LINE] = p.cx
     return e
 
 
 def _vin_coupling(p: Parameters) -> np.ndarray:
-    """Node charges per volt on vin: the input device's gate to the tail."""
+    """Node charges per volt on vin: the input device's gate to the tail and node A."""
     b = np.zeros(STATES)
     b[TAIL] = p.cgs
+    b[NODE_A] = p.cgd
+    return b
+
+
+def _feedback_coupling(p: Parameters) -> np.ndarray:
+    """Node charges per volt on fb, with the loop opened at fb."""
+    b = np.zeros(STATES)
+    b[TAIL] = p.cgs
+    b[NODE_A2] = p.cgd
     return b
 
 
@@ -242,7 +254,8 @@ def _open(p: Parameters) -> tuple[np.ndarray, np.ndarray]:
     """Capacitance and conductance matrices with fb cut from the output."""
     e = _capacitance(p)
     e[TAIL, NODE_OUT] = e[NODE_OUT, TAIL] = 0.0
-    e[NODE_OUT, NODE_OUT] -= p.cgs
+    e[NODE_A2, NODE_OUT] = e[NODE_OUT, NODE_A2] = 0.0
+    e[NODE_OUT, NODE_OUT] -= p.cgs + p.cgd
     j = _conductance(p)
     j[NODE_A2, NODE_OUT] = 0.0
     j[TAIL, NODE_OUT] = 0.0
@@ -267,7 +280,7 @@ def _loop_state_space(p: Parameters) -> signal.StateSpace:
     """From fb to vout with the loop opened at fb and vin at AC ground, sign included."""
     e, j = _open(p)
     inverse = np.linalg.inv(e)
-    shift = inverse @ _vin_coupling(p)
+    shift = inverse @ _feedback_coupling(p)
     output = np.eye(STATES)[NODE_OUT][None, :]
     return signal.StateSpace(inverse @ j, -(inverse @ (j @ shift + _feedback_input(p)))[:, None],
                              output, -np.array([[shift[NODE_OUT]]]))
@@ -285,7 +298,7 @@ def loop_gain(p: Parameters, frequency: np.ndarray) -> np.ndarray:
     frequency = np.asarray(frequency, dtype=float)
     e, j = _open(p)
     b = _feedback_input(p)
-    coupling = _vin_coupling(p)
+    coupling = _feedback_coupling(p)
     values = np.empty(len(frequency), dtype=complex)
     for k, f in enumerate(frequency):
         s = 2j * math.pi * f

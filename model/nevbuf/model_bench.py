@@ -358,12 +358,14 @@ echo "gl_s = $&gl"
 {output_points}
 alter @io[acmag] = 0
 
-* gate to tail of the input device, with the tail held
+* gate to tail and gate to drain of the input device, with the tail and node A held
 alter cht = 1
 alter @vsrc[acmag] = 1
 ac lin 1 10meg 10meg
 let cgs = abs(imag(i(vht)/v(vin)))/(2*pi*1e7)
 echo "cgs_f = $&cgs"
+let cgd = abs(imag(i(vha)/v(vin)))/(2*pi*1e7)
+echo "cgd_f = $&cgd"
 alter @vsrc[acmag] = 0
 alter cht = 1e-18
 
@@ -421,7 +423,7 @@ def dc_figures(log_path: Path) -> tuple[dict[str, model.DcFigures], dict[str, fl
 def read_parameters(log_path: Path, cload: float = CLOAD):
     names = ["gmi_s", "gmb_s", "gmb2_s", "gml_s", "gmm_s", "gmc_s", "gmc2_s", "gb_s", "gl_s",
              "ca_f", "ca2_f", "cb_f", "cbo_f", "cm_f", "ccm_f", "ccb_f", "cc_f", "ctail_f",
-             "cgs_f", "cout_1meg_f", "cout_30meg_f", "cout_300meg_f",
+             "cgs_f", "cgd_f", "cout_1meg_f", "cout_30meg_f", "cout_300meg_f",
              "id_tail_ua", "id_output_sink_ua", "id_driver_ua", "id_cascode_ua", "id_sink_ua",
              "id_pair_ua", "id_mirror_ua", "gm_pair_us", "gm_sink_us", "gm_mirror_us",
              "r_mirror_ohm", "vout_v", "b_headroom_v", "cb_headroom_v", "cascode_vdsat_v",
@@ -444,7 +446,8 @@ def read_parameters(log_path: Path, cload: float = CLOAD):
         gsink=figures["gds_output_sink_us"] * 1e-6,
         ca=figures["ca_f"], ca2=figures["ca2_f"], cb=figures["cb_f"], cbo=figures["cbo_f"],
         cm=figures["cm_f"], ccm=figures["ccm_f"], ccb=figures["ccb_f"], cc=figures["cc_f"],
-        cl=cload + c_high, ctail=figures["ctail_f"], cgs=figures["cgs_f"], cx=c_line,
+        cl=cload + c_high, ctail=figures["ctail_f"], cgs=figures["cgs_f"],
+        cgd=figures["cgd_f"], cx=c_line,
         rx=r_line, i_tail=figures["id_tail_ua"] * 1e-6,
         i_out=figures["id_output_sink_ua"] * 1e-6, i_mirror=figures["id_mirror_ua"] * 1e-6,
         b_headroom=figures["b_headroom_v"], cascode_vdsat=figures["cascode_vdsat_v"],
@@ -609,7 +612,8 @@ def main() -> int:
     # parameters at the top of the range
     for name in ("gmi", "gmb", "gmb2", "gml", "gmm", "gmc", "gmc2", "gb", "gl", "gsink"):
         emit(f"{name}_us_065", getattr(high, name) * 1e6)
-    for name in ("ca", "ca2", "cb", "cbo", "cm", "ccm", "ccb", "cc", "cl", "ctail", "cgs", "cx"):
+    for name in ("ca", "ca2", "cb", "cbo", "cm", "ccm", "ccb", "cc", "cl", "ctail", "cgs", "cgd",
+                 "cx"):
         emit(f"{name}_pf_065", getattr(high, name) * 1e12)
     emit("rx_kohm_065", high.rx * 1e-3)
     emit("b_headroom_v_065", high.b_headroom)
