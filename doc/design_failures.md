@@ -85,3 +85,15 @@ Read at 10 MHz in the model's block bench at tt (extracted core), the output nod
 ## Vout rises during wake-up while the clamp is on
 
 The wake run at tt (`signoff sim signoff/nevbuf.toml wake --corner tt`, doc/wake.png) shows vout rising to 85 mV about 50 ns after en, at count = 1 and 4, while bias_ok is low and the clamp is on. A run of the same deck with the inner nodes saved shows the cause. The bias start-up pulls vbp down about 30 ns before vbn and vbo rise, so the tail current flows through the input pair into node A while the folding sinks are still off, and node A rises from 0.02 V to 1.65 V. C_C couples that step onto vout, and the clamp, a 2/0.5 um NMOS, takes about 15 ns to pull it back. Node B stays at vdd, so the driver is not the source. Once the sinks turn on, node A falls to 0.77 V and vout dips to -13 mV. vout is back at vss long before the release, so no row is touched, but the port table's promise that vout is held at vss while waking does not hold for those 50 ns. Turning the sinks' gate line on ahead of the tail, or holding node A low while the clamp is on, would remove it. Both change the bias start-up or node A, whose capacitance the stability budget counts, so neither is made yet, and the datasheet lists the transient among the limits of use.
+
+## Model bench blind to the cascoded mirror
+
+The first run of the model bench on the cascoded stage 1 (`signoff sim signoff/nevbuf.toml model --corner tt --schematic`) stopped with "no device of the core found for mirror". The bench found the mirror's output device by its drain on node B, which is now the drain of the cascode xmc2. The bench now finds the mirror devices by their drains on cm and cb, the cascodes by their gates on vbpc, and both sides of the folded cascode by their own nets, and it holds vbpc wherever it holds vbnc. The model has cm and cb as nodes of their own.
+
+## Falling slew below the output sink's limit
+
+Once the output sink was widened to 600 um, the model's slew test failed. With the tt figures of the new core the model's falling edge slewed at 11.1 V/us, against I_out / (C_L + C_C) = 14.1 V/us. The wider sink has twice the gate-drain capacitance, so the output's fall kicks vbo harder, and the gate line takes part of the sink current as a 4.4 pF branch (tt, vin = 0.65 V, where it was 2.6 pF). The transistors agree: the model bench at tt on the schematic gives 11.9 V/us falling, where the extracted old core gave 12.8 V/us. The test now leaves the gate line out when it compares the slew with the limit. settle_fall is not at risk (77.7 ns at tt on the schematic).
+
+## Systematic offset model low at ss_cold
+
+The first cut of the model's systematic offset took the output conductances of the node B side alone. It gave 0.131 mV at ss_cold against 0.165 mV on the transistors, and 0.163 mV against 0.179 mV at tt (`signoff sim signoff/nevbuf.toml model --corner ss_cold --schematic`, and likewise at tt). Node B sits 88 to 158 mV above the mirror gate over the corners, and at tt M_B's g_ds at node B is 17% lower than M_B''s at the mirror gate, so the node B end of the gap understates the current that the gap drives. The model now takes each conductance as the mean of the two sides' devices, which gives 0.166, 0.178 and 0.276 mV against 0.165, 0.179 and 0.279 mV at ss_cold, tt and ff_hot.
