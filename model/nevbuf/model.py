@@ -3,8 +3,9 @@
 Small-signal equations after Aminzadeh and Lotfi, "On the Power Efficiency of Cascode
 Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2,
 Eqs. (1) to (17), with node A's pole, node A', the cascoded mirror's nodes, the mirror's
-pole and zero and the input devices' gate-drain capacitance added, a large-signal step with the pair's steering and the class-A driver's
-cut-off, and the DC gain and systematic offset from the devices' output conductances.
+pole and zero and the input devices' gate-drain capacitance added, a large-signal step with
+the pair's steering and the class-A driver's cut-off, and the DC gain and systematic offset
+from the devices' output conductances.
 """
 
 from __future__ import annotations
@@ -395,8 +396,8 @@ def _currents(p: Parameters, linear: np.ndarray, x: np.ndarray, vin: float) -> n
     current[NODE_A2] += side_a2
     current[TAIL] -= side_a + side_a2
 
-    # output side of the mirror, which stops node B as its cascode and then itself leave
-    # saturation
+    # output side of the mirror, which stops node B once its cascode and then the mirror
+    # device leave saturation
     mirror = _mirror_current(p, x[MIRROR], x[NODE_CB])
     cascode = _cascode_current(p, x[NODE_CB], x[NODE_B])
     current[NODE_CB] += mirror - cascode
@@ -459,9 +460,9 @@ def settling_time(t: np.ndarray, v: np.ndarray, step: float, edge: float,
 class DcFigures:
     """Operating-point figures of the low-frequency gain, S and Ohm.
 
-    Each g_m of a device whose source moves includes its g_mb. gmi and gds_pair are one
-    input device's, gds_sink one folding sink's, and the cascode, mirror cascode and mirror
-    figures those of the node B side. r_degeneration is the mirror's source resistor.
+    Each g_m of a device whose source moves includes its g_mb. The figures belong to one
+    side of the folded cascode (one input device, sink, cascode, mirror cascode and mirror
+    device), and r_degeneration is that side's mirror source resistor.
     """
     gmi: float
     gds_pair: float
@@ -510,10 +511,11 @@ def open_loop_gain(d: DcFigures) -> DcGain:
     """Open-loop DC gain g_mi R_B g_mL R_L from the devices' output conductances.
 
     Looking up, node B sees the cascode over the degenerated mirror device. Looking down it
-    sees M_B over node A, where the sink and the input device's drain conductance meet. The
-    tail follows node A by half, so the input device's g_ds acts as g_ds / 2 at node A and
-    passes the other half of its current to node A'. The mirror returns that share onto
-    node B, which is g_mirrored.
+    sees M_B over node A, where the sink and the input device's drain conductance meet.
+    A rise of node A takes g_ds v_A from the input device. The tail current is fixed, so the
+    tail node rises until each input device carries half of that change: g_ds / 2 acts at
+    node A, and the other device puts g_ds v_A / 2 more into node A'. The mirror returns
+    that current onto node B, which is g_mirrored.
     """
     r_up = stacked_resistance(stacked_resistance(d.r_degeneration, d.gm_mirror, d.gds_mirror),
                               d.gm_mirror_cascode, d.gds_mirror_cascode)
