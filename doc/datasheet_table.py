@@ -37,6 +37,8 @@ PLACES = {
 MODEL_FIGURES = [
     ("noise_uv_rms", "output noise, 10 Hz to 100 MHz, estimate from .noise", "uV rms"),
     ("model_offset_mv", "input offset sigma, model", "mV"),
+    ("dc_gain_model_db", "open-loop DC gain at vin = 0.15 V, model", "dB"),
+    ("offset_systematic_model_mv", "input offset with no mismatch at vin = 0.4 V, model", "mV"),
     ("slew_rise_vus", "slew rate, rising edge", "V/us"),
     ("slew_fall_vus", "slew rate, falling edge", "V/us"),
 ]
@@ -118,6 +120,20 @@ def model_figure(run: Path, name: str) -> float:
     return number(found[0])
 
 
+def mismatch_mean(run: Path, bench: str, figure: str, corner: str, samples: int) -> float:
+    """Mean of a figure over the mismatch samples of one corner, from each sample's run.log."""
+    logs = sorted((run / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+    if len(logs) != samples:
+        raise TableError(f"{bench} has {len(logs)} samples at {corner}, not {samples}")
+    values = []
+    for log in logs:
+        found = re.findall(rf"^{figure} = (\S+)$", log.read_text(), re.M)
+        if len(found) != 1:
+            raise TableError(f"{log}: {figure} is printed {len(found)} times")
+        values.append(number(found[0]))
+    return sum(values) / len(values)
+
+
 def table(run: Path) -> str:
     rows = read_rows(run)
     values = read_values(run)
@@ -135,6 +151,9 @@ def table(run: Path) -> str:
         lines.append(f"| {name} ({status}) | {row['limit']} | {number(row['least']):.4g} | "
                      f"{typical(entries)} | {number(row['greatest']):.4g} | {row['unit']} | "
                      f"{PLACES.get(name, row['where'])} | {SOURCES.get(name, 'extracted')} |")
+    lines.append(f"| input offset mean, 40 mismatch samples | | | "
+                 f"{mismatch_mean(run, 'offset', 'offset_mv', 'ss_cold', 40):.4g} | | mV | "
+                 f"ss_cold | extracted |")
     for figure, words, unit in MODEL_FIGURES:
         lines.append(f"| {words} | | | {model_figure(run, figure):.4g} | | {unit} | tt | "
                      f"{'model' if figure.startswith('model') else 'extracted'} |")

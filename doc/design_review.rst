@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by hand analysis and small nodal models, and fixed as shown. A second reading of the plan added case S1. Each row names the test or run that covers it, and says so plainly where that part is not built or not run yet.
+The plan was reviewed before any design work, by hand analysis and small nodal models, and fixed as shown. A second reading of the plan added case S1, the review of the layout, model and logic plan added L1 to L3, and the review of the work beyond the specification (DC accuracy, a clean wake-up, a pin range for 50 pF and the drawn bias and switches) added B1 to B5. Each row names the test or run that covers it, and says so plainly where that part is not built or not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,28 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - medium
      - The reset test drives rst_n low by an assignment at time 0.
      - The reset test (row seq_reset), 0 unknowns over 252 samples. With rst_n held by a declaration initialiser instead, unclamp and ready stay unknown when rst_n rises before the first clock edge, as the review found.
+   * - B1
+     - A second bias range for a 50 pF external pin, with 2.3 times the output transconductance, lowers the -180 degree point by 22 to 24% from range 0 at 20 pF, because node B's capacitance is mostly the driver's gate and grows with it. At the crossing of ss transistors with low res and cap the phase margin falls to 54.9 degrees and the gain margin to 10.0 dB on the schematic.
+     - high
+     - Size the pin range on the nodal model with node B's capacitance growing with the driver, and switch in a C_C unit whose switch sits on its node A side.
+     - Not built yet. The pin range and its rows are listed in signoff/pending.
+   * - B2
+     - A cascoded mirror alone leaves 70.7 dB of DC gain at ff_hot with vin = 0.15 V, because M_B over the low resistance of node A gives node B only about 1.4 MOhm looking down, and 0.6 to 0.75 mV of offset with no mismatch from V(B) - V(m) acting through M_B and M_B'.
+     - high
+     - The mirror is a wide-swing cascode on vbpc, M_B is 88/0.55 (from 72/0.3), the output sink is 600/0.5 and the driver's L is 0.3 um so that node B sits near the mirror node. RESULT_B2
+     - The loopgain bench's dc_gain at every corner and both inputs (stretch row dc_gain), the own row offset_systematic at vin = 0.15, 0.4 and 0.65 V and every corner, and the stage-1 block bench, which prints node B's resistance each way, g_mB/g_mi, the node A pole and the cascode source poles.
+   * - B3
+     - With the tail held off until vbn is up, vout still rises to 29 to 55 mV while the clamp is on, because vbnc overshoots with vbp through its replica and M_B lifts node A while node B is held at vdd.
+     - high
+     - RESULT_B3
+     - The own row wake_clamped (the highest vout from en to the clamp's release) at every corner and at count = 1, 4 and 0, and the startup, wake and droop benches at every corner.
+   * - B4
+     - Both circuit faults patch the bias block's schematic. Once the bias is drawn every bench simulates its extraction, so neither fault would be caught.
+     - medium
+     - Move the faults into the bias's layout script with a build step that draws it again, or into a part that stays schematic.
+     - Not built yet. The bias is still schematic, so both faults still reach their rows (power_down and settle_fall in ``signoff run``).
+   * - B5
+     - The pin range and a configuration for each drawn leaf would take CI past 30 minutes.
+     - medium
+     - Each drawn leaf costs about half a minute, and the pin range's 40 seeds run in CI only while CI stays within 27 minutes.
+     - The clean-clone CI wall time is recorded with each landing. RESULT_B5

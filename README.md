@@ -80,17 +80,19 @@ The sign-off command labels the netlist of every row "schematic" in spec/values.
 
 ![nevbuf_core layout](doc/nevbuf_core_layout.png)
 
-The core measures 137.6 um by 136.1 um (18,725 um2, nevbuf_core.area_um2 in `signoff run signoff/nevbuf_core.toml`). The vdd n-well at the top holds the two degeneration resistors between dummy strips, the interdigitated mirror with a dummy at each end, the tail and the output driver. Below it the input pair sits in its own n-well on the tail net, in common centroid over two rows of four 12-finger blocks (A B A B over B A B A) with a tail dummy at each row end. The cascodes have their own p-tap ring beside it, next to C_C's column of five MIM units on the right. The sinks, in two interdigitated rows, and the output sink fill the vss band at the bottom. In the core's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass. Antenna and density rules are not run.
+The core measures 144.6 um by 136.1 um (19,678 um2, nevbuf_core.area_um2 in `signoff run signoff/nevbuf_core.toml`). The vdd n-well at the top holds the two degeneration resistors between dummy strips, then in one row the interdigitated mirror, its two cascodes interdigitated in the same pattern (each with a dummy at either end), and the output driver, with the tail above them. Below it the input pair sits in its own n-well on the tail net, in common centroid over two rows of four 12-finger blocks (A B A B over B A B A) with a tail dummy at each row end. The cascodes M_B and M_B' have their own p-tap ring beside it, next to C_C's column of five MIM units on the right. The sinks, in two interdigitated rows, and the output sink fill the vss band at the bottom. In the core's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass. Antenna and density rules are not run.
 
-`make nets` prints the capacitance of the three sensitive nets from the extraction, and the share of the routes against the layout extracted with every route above metal 1 removed. It fails if a route share exceeds its budget. From `make nets` of this revision:
+`make nets` prints the capacitance of the sensitive nets from the extraction, and the share of the routes against the layout extracted with every route above metal 1 removed. It fails if a route share exceeds its budget. From `make nets` of this revision:
 
 | Net | Total | Devices alone | Routes | Route budget |
 |---|---|---|---|---|
-| node A (a) | 247.2 fF | 218.9 fF | 28.4 fF | 30 fF |
-| node B (b) | 71.2 fF | 53.7 fF | 17.6 fF | 20 fF |
-| mirror node (xstage1_m) | 104.7 fF | 85.0 fF | 19.7 fF | 30 fF |
+| node A (a) | 250.9 fF | 221.4 fF | 29.5 fF | 30 fF |
+| node B (b) | 41.3 fF | 32.1 fF | 9.2 fF | 20 fF |
+| mirror node (xstage1_m) | 96.1 fF | 81.1 fF | 15.0 fF | 30 fF |
+| diode side's cascode source (xstage1_cm) | 71.7 fF | 58.1 fF | 13.6 fF | 20 fF |
+| output side's cascode source (xstage1_cb) | 69.1 fF | 55.2 fF | 13.9 fF | 20 fF |
 
-The devices' share of node A includes about 90 fF between the MIM plates.
+The devices' share of node A includes about 90 fF between the MIM plates. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
 
 ## Model
 
