@@ -38,7 +38,7 @@ Xunclamp_dn unclamp clamp_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.
 Xunclamp_up unclamp clamp_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as unclamp_dn
 
 * clamp vout
-Xclamp vout clamp_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 pF to 1 mV in about 150 ns; L 0.5 leaks pA at 0.65 V
+Xclamp vout clamp_on vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 130 Ohm, so the start-up's charge on node A and vbo leaves under 5 mV; L 0.5 leaks little at 0.65 V
 
 * pull up b
 Xpull_up b unclamp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds 60 uA within 31 mV with 5 fF on b; L 0.15 would leak 30 nA into b
