@@ -1,4 +1,4 @@
-nevbuf wake-up from enable to ready, count = 1 and count = 4
+nevbuf wake-up from enable to ready, count = 1, 4 and 0
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/build/nevbuf_seq.spice
@@ -39,15 +39,21 @@ cready ready 0 50f
 
 .options reltol=1e-4
 .control
-save v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
+save v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp) v(xdut.xanalog.vbnc)
 tran 0.5n 3.5u
-write wake_n1.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
+write wake_n1.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp) v(xdut.xanalog.vbnc)
 
 * count = 4
 alterparam bit0=0
 alterparam bit2=1
 reset
 tran 0.5n 3.5u
-write wake_n4.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp)
+write wake_n4.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp) v(xdut.xanalog.vbnc)
+
+* count = 0, read as 16
+alterparam bit2=0
+reset
+tran 0.5n 3.5u
+write wake_n0.raw v(en) v(ready) v(vout) v(vdd) v(xdut.xanalog.bias_ok) v(xdut.xanalog.xpdsw.unclamp) v(xdut.xanalog.vbnc)
 .endc
 .end

@@ -466,34 +466,89 @@ def test_startup_script(tmp_path):
     assert result.returncode != 0 and not figures and "ramp" in result.stderr
 
 
-def wake_record(path, ready_at, tau, en_at=0.2e-6, end=4e-6):
+def edge(time, at, level=1.8):
+    return np.clip((time - at) / 1e-9, 0, 1) * level
+
+
+def wake_record(path, ready_at, tau, release_at, bump=(0.0, 0.3e-6), ok_at=0.28e-6,
+                ramp_tau=30e-9, kick=0.0, en_at=0.2e-6, end=4e-6, skip=()):
+    """A wake-up run: vout held at 0 but for a bump, then a rise from the release.
+
+    vbnc rises from the bias_ok crossing to 0.95 V with ``ramp_tau`` and takes a
+    kick of ``kick`` V 20 ns after the release. Every edge takes 1 ns, so each
+    crossing lies 0.5 ns after its start. Returns the error of vout at the ready
+    crossing.
+    """
     time = np.linspace(0, end, 8001)
-    vout = np.where(time < en_at, 0.0, 0.65 * (1 - np.exp(-(time - en_at) / tau)))
-    en = np.clip((time - en_at) / 1e-9, 0, 1) * 1.8
-    ready = np.clip((time - ready_at) / 1e-9, 0, 1) * 1.8
-    write_raw(path, {"time": time, "v(en)": en, "v(ready)": ready, "v(vout)": vout,
-                     "v(vdd)": np.full_like(time, 1.8)})
-    return 0.65 * math.exp(-(ready_at + 0.5e-9 - en_at) / tau)
+    height, bump_at = bump
+    vout = np.where(time < release_at, 0.0, 0.65 * (1 - np.exp(-(time - release_at) / tau)))
+    vout = vout + height * np.exp(-(((time - bump_at) / 5e-9) ** 2))
+    # a larger bump before enable, which the clamped figure must leave out
+    vout = vout + 0.02 * np.exp(-(((time - 0.1e-6) / 5e-9) ** 2))
+    ok_cross = ok_at + 0.5e-9
+    vbnc = np.where(time < ok_cross, 0.0, 0.95 * (1 - np.exp(-(time - ok_cross) / ramp_tau)))
+    vbnc = vbnc + kick * np.exp(-(((time - release_at - 20e-9) / 5e-9) ** 2))
+    vectors = {"time": time, "v(en)": edge(time, en_at), "v(ready)": edge(time, ready_at),
+               "v(vout)": vout, "v(vdd)": np.full_like(time, 1.8),
+               "v(xdut.xanalog.bias_ok)": edge(time, ok_at),
+               "v(xdut.xanalog.xpdsw.unclamp)": edge(time, release_at),
+               "v(xdut.xanalog.vbnc)": vbnc}
+    write_raw(path, {name: value for name, value in vectors.items() if name not in skip})
+    return 0.65 * math.exp(-(ready_at + 0.5e-9 - release_at) / tau)
 
 
 def test_wake_script(tmp_path):
-    errors = [wake_record(tmp_path / "wake_tt.raw", 1.4e-6, 0.15e-6),
-              wake_record(tmp_path / "wake_ss.raw", 1.8e-6, 0.19e-6)]
+    errors = [wake_record(tmp_path / "wake_tt.raw", 1.4e-6, 0.1e-6, 0.45e-6,
+                          bump=(4e-3, 0.3e-6), ramp_tau=30e-9, kick=0.1),
+              wake_record(tmp_path / "wake_ss.raw", 1.8e-6, 0.12e-6, 0.55e-6,
+                          bump=(7e-3, 0.35e-6), ok_at=0.3e-6, ramp_tau=25e-9)]
     result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
     assert result.returncode == 0, result.stderr
     assert figures["wake_us"] == pytest.approx(1.6005, rel=1e-3)
     assert figures["ready_error_mv"] == pytest.approx(max(errors) * 1e3, rel=0.02)
+    assert figures["clamped_mv"] == pytest.approx(7, rel=0.01)
+    # the shorter ramp and the smaller lead come from different runs, and the kick after the
+    # release leaves the ramp of its run alone
+    assert figures["ramp_ns"] == pytest.approx(25 * math.log(50), abs=0.5)
+    assert figures["ramp_lead_ns"] == pytest.approx(170 - 30 * math.log(50), abs=0.5)
+
+    # the larger bump in the other run
+    wake_record(tmp_path / "wake_tt.raw", 1.4e-6, 0.1e-6, 0.45e-6, bump=(9e-3, 0.3e-6))
+    result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
+    assert result.returncode == 0, result.stderr
+    assert figures["clamped_mv"] == pytest.approx(9, rel=0.01)
 
     # ready before the output is within the band
-    wake_record(tmp_path / "wake_ff.raw", 0.9e-6, 0.15e-6)
+    wake_record(tmp_path / "wake_ff.raw", 0.9e-6, 0.1e-6, 0.45e-6)
     result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
     assert result.returncode != 0
     assert "wake_us" not in figures and "outside the 0.5 mV band" in result.stderr
 
 
+def test_wake_script_ramp_past_the_release(tmp_path):
+    wake_record(tmp_path / "wake_tt.raw", 1.4e-6, 0.1e-6, 0.45e-6, ramp_tau=60e-9, kick=0.1)
+    result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
+    assert result.returncode == 0, result.stderr
+    assert figures["ramp_ns"] == pytest.approx(60 * math.log(50), abs=0.5)
+    assert figures["ramp_lead_ns"] == pytest.approx(170 - 60 * math.log(50), abs=0.5)
+
+
 def test_wake_script_needs_a_run(tmp_path):
     result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
     assert result.returncode != 0 and not figures and "wake_" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"release_at": 5e-6}, "unclamp"),
+    ({"en_at": 5e-6}, "v(en)"),
+    ({"skip": ("v(xdut.xanalog.vbnc)",)}, "vbnc"),
+    ({"skip": ("v(xdut.xanalog.xpdsw.unclamp)",)}, "unclamp"),
+])
+def test_wake_script_fails_without_an_edge(tmp_path, case, message):
+    arguments = {"release_at": 0.45e-6, **case}
+    wake_record(tmp_path / "wake_tt.raw", 1.4e-6, 0.1e-6, **arguments)
+    result, figures = run_post("wake.py", tmp_path, "--en-at", "0.2u")
+    assert result.returncode != 0 and not figures and message in result.stderr
 
 
 # supply steps while on
