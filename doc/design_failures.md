@@ -85,3 +85,27 @@ Read at 10 MHz in the model's block bench at tt (extracted core), the output nod
 ## Vout rises during wake-up while the clamp is on
 
 The wake run at tt (`signoff sim signoff/nevbuf.toml wake --corner tt`, doc/wake.png) shows vout rising to 85 mV about 50 ns after en, at count = 1 and 4, while bias_ok is low and the clamp is on. A run of the same deck with the inner nodes saved shows the cause. The bias start-up pulls vbp down about 30 ns before vbn and vbo rise, so the tail current flows through the input pair into node A while the folding sinks are still off, and node A rises from 0.02 V to 1.65 V. C_C couples that step onto vout, and the clamp, a 2/0.5 um NMOS, takes about 15 ns to pull it back. Node B stays at vdd, so the driver is not the source. Once the sinks turn on, node A falls to 0.77 V and vout dips to -13 mV. vout is back at vss long before the release, so no row is touched, but the port table's promise that vout is held at vss while waking does not hold for those 50 ns. Turning the sinks' gate line on ahead of the tail, or holding node A low while the clamp is on, would remove it. Both change the bias start-up or node A, whose capacitance the stability budget counts, so neither is made yet, and the datasheet lists the transient among the limits of use.
+
+## Tail current into node A with the cascode gates held
+
+With vbnc held at vss until bias_ok, the wake run at tt still put 138 mV on vout some 55 ns after en, and node A rose to 1.5 V. With vout clamped, fb is the lower input, so the whole tail current runs into a2. The folding sinks were not yet on, so a2 filled up to the tail node within about 20 ns, and the tail current then turned to the vin side and node A. The sinks' gate line vbn, 15 pF, is now charged from vdd as soon as en rises and held near its final level by a short diode while the kick runs, so the sinks conduct before the tail does.
+
+## Channel charge of the sink gates on vout
+
+Charging vbn and vbo within 10 ns put 16 mV (tt) to 21 mV (ff_hot) on vout 6 to 9 ns after en, with the 2/0.5 clamp. As each sink's channel forms, it draws its inversion charge from its drain, node A for the folding sinks and vout for the output sink. vbo is now charged through a weak 1/2 switch over about 50 ns, and the clamp is 16/0.5. The output sink then holds vout with tens of ohms before node A moves, and vout stays under 5 mV at every corner (wake bench, schematic).
+
+## Kick overdrive behind the cascode gate ramp
+
+Released at bias_ok, vbnc overshot to 1.34 V at tt (final 0.965 V) and node A to 0.56 V, and both took 200 ns to come back. The kick pulled vbp against xmp2 alone, so every PMOS unit ran at 3 to 6 times its current, and nl, which lags on its 3 pF of gates, overshot behind it. The replica then fed nc twice its current. Sixteen units now mirror vbp into the kick node, which stops the kick near vbp's final level, and four booster units with four diodes charge nl at the unit current density. The bias current is within 10% after 0.295 us at ss_cold (was 0.430 us), from `signoff sim signoff/nevbuf.toml startup --corner ss_cold --schematic`.
+
+## Start-up aids giving the bias a second operating point
+
+The first kick floor joined four PMOS diodes to vbp while kickb was low. The settle bench, which starts from the operating point, then gave a rising edge of 898 ns at ss_cold (`signoff sim signoff/nevbuf.toml settle --corner ss_cold --schematic --samples 0`), because the bias sat at 0.6 uA. There det rests half-way, where xdetup balances the detector, kickb is low and the kick is weak. The diodes on vbp share xmn2's current, so the loop gain fell below one and the weak kick held the loop there. The floor's current now returns to the kick node, so it never shares the loop's current. The operating point was then found from 32 starting guesses of vbp, nl, det and the kick nodes at each corner, and from 24 random ones, and every run reached the designed point.
+
+## Slow relaxation of the sink gates
+
+Before the changes above, the bias current reached its 10% band only 0.430 us after en at ss_cold. The sinks' current follows vbn, which the start-up booster drove 80 mV past its final level and which then relaxed through its two-unit diode. vbn now has a six-unit diode and source, three times the conductance, for 18 uA more at tt.
+
+## Cascode gate ramp against the earliest release
+
+The ramp of vbnc from bias_ok into 2% of its final level is 98 ns at ss_cold, 131 ns at tt and 156 ns at ff_hot (`signoff sim signoff/nevbuf.toml wake --corner CORNER --schematic`). The release comes 2 + N cycles after bias_ok and can come 125 ns after it at count = 1, so at tt and ff_hot an unlucky clock phase releases the clamp before the ramp ends, and ss_cold is 2% short of 100 ns. The ramp is an RC charge of nc through R_c, and R_c and the MIM capacitor move together by about 30% over the corners, while the window between 100 ns and 125 ns is 25% wide. In the wake runs every ramp ended before the release (by 23 to 46 ns at count = 1). This is not fixed.
