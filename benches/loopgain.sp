@@ -39,6 +39,11 @@ xdut vdd 0 vin lx ly en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload ly 0 {cload}
 cready ready 0 50f
 
+* start from the bias's on state
+* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
+* can land on with some mismatch draws, so det is steered to its on level.
+.nodeset v(xdut.xbias.det)=0
+
 .control
 op
 

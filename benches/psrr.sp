@@ -26,6 +26,11 @@ rsrc src vin 2k
 xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
+* start from the bias's on state
+* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
+* can land on with some mismatch draws, so det is steered to its on level.
+.nodeset v(xdut.xbias.det)=0
+
 .control
 ac dec 20 10k 1meg
 meas ac gain_db find vdb(vout) at=100k

@@ -31,6 +31,12 @@ cload vout 0 {cload}
 cready ready 0 50f
 
 .options reltol=1e-4
+
+* start from the bias's on state
+* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
+* can land on with some mismatch draws, so det is steered to its on level.
+.nodeset v(xdut.xbias.det)=0
+
 .control
 save v(vout) v(vin)
 tran 0.2n 2.2u

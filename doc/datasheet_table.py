@@ -156,7 +156,7 @@ def table(run: Path) -> str:
                  f"ss_cold | extracted |")
     for figure, words, unit in MODEL_FIGURES:
         lines.append(f"| {words} | | | {model_figure(run, figure):.4g} | | {unit} | tt | "
-                     f"{'model' if figure.startswith('model') else 'extracted'} |")
+                     f"{'model' if 'model' in figure else 'extracted'} |")
     return "\n".join(lines)
 
 

@@ -85,12 +85,12 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - B2
      - A cascoded mirror alone leaves 70.7 dB of DC gain at ff_hot with vin = 0.15 V, because M_B over the low resistance of node A gives node B only about 1.4 MOhm looking down, and 0.6 to 0.75 mV of offset with no mismatch from V(B) - V(m) acting through M_B and M_B'.
      - high
-     - The mirror is a wide-swing cascode on vbpc, M_B is 88/0.55 (from 72/0.3), the output sink is 600/0.5 and the driver's L is 0.3 um so that node B sits near the mirror node. RESULT_B2
+     - The mirror is a wide-swing cascode on vbpc, M_B is 88/0.55 (from 72/0.3), the output sink is 600/0.5 and the driver's L is 0.3 um so that node B sits near the mirror node. As built, the DC gain is 76.3 dB at ff_hot with vin = 0.15 V (86.8 dB at best), and the offset with no mismatch 0.15 to 0.33 mV, with node B 80 to 170 mV above the mirror node. At ff_hot and vin = 0.15 V node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB/g_mi is 6.03, the node A pole 20.1 GBW, the mirror pole 3.45 GBW and the cascode sources above 30 GBW (stage-1 block bench, schematic).
      - The loopgain bench's dc_gain at every corner and both inputs (stretch row dc_gain), the own row offset_systematic at vin = 0.15, 0.4 and 0.65 V and every corner, and the stage-1 block bench, which prints node B's resistance each way, g_mB/g_mi, the node A pole and the cascode source poles.
    * - B3
      - With the tail held off until vbn is up, vout still rises to 29 to 55 mV while the clamp is on, because vbnc overshoots with vbp through its replica and M_B lifts node A while node B is held at vdd.
      - high
-     - RESULT_B3
+     - vbnc is held at vss until bias_ok and released on an RC ramp. The start-up charges the sinks' gate lines ahead of the tail current, stops its kick near the final bias level so that vbnc and nc do not overshoot, and the clamp is 16/0.5 um. As built, vout stays within 1.1 to 4.7 mV of vss until the release (extracted). The ramp reaches 2% of its level 100 ns (ss_cold) to 157 ns (ff_hot) after bias_ok, so at tt and ff_hot it can end after the earliest release at count = 1, which comes 125 ns after bias_ok with the worst clock phase. An RC ramp spreads by 1.6 over the corners while that window allows 1.25, so this part of the fix is not met (see the design failure notes).
      - The own row wake_clamped (the highest vout from en to the clamp's release) at every corner and at count = 1, 4 and 0, and the startup, wake and droop benches at every corner.
    * - B4
      - Both circuit faults patch the bias block's schematic. Once the bias is drawn every bench simulates its extraction, so neither fault would be caught.
@@ -101,4 +101,4 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - The pin range and a configuration for each drawn leaf would take CI past 30 minutes.
      - medium
      - Each drawn leaf costs about half a minute, and the pin range's 40 seeds run in CI only while CI stays within 27 minutes.
-     - The clean-clone CI wall time is recorded with each landing. RESULT_B5
+     - The clean-clone CI wall time is recorded with each landing. Range 1 is not built, so its share is not measured yet. WALLTIME

@@ -259,7 +259,7 @@ array set at {
     vout_x 125.5
     vout_y 1.5
     cap_x 136.5
-    cap_rows {9.0 24.6 40.2 55.8 71.4}
+    cap_rows {9.35 25.65 41.95 58.25 74.55}
 }
 
 # input pair, common centroid over four quarters (A B over B A) with a tail
@@ -769,11 +769,11 @@ proc compensation_cap {} {
     set centres $at(cap_rows)
     set index 0
     foreach cy $centres {
-        device cap_mim_m3_1 xcc$index $cx $cy w 14 l 14
+        device cap_mim_m3_1 xcc$index $cx $cy w 14.7 l 14.7
         incr index
     }
     foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
-        rect metal3 [expr {$cx + 6.93}] [expr {$lower + 7.2}] [expr {$cx + 7.93}] [expr {$upper - 7.2}]
+        rect metal3 [expr {$cx + 7.28}] [expr {$lower + 7.55}] [expr {$cx + 8.28}] [expr {$upper - 7.55}]
     }
     vwire metal4 [expr {$cx - 6.4}] [lindex $centres 0] [lindex $centres end] 1.0
 }

@@ -40,6 +40,11 @@ choldpc xdut.vbpc 0 1
 xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
+* start from the bias's on state
+* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
+* can land on with some mismatch draws, so det is steered to its on level.
+.nodeset v(xdut.xbias.det)=0
+
 .control
 * top of the input range, worst at ss_cold, then the bottom, worst at ff_hot
 foreach vin_level 0.65 0.15

@@ -39,6 +39,11 @@ rrdy unclamp_raw ready_raw 1k
 rseq vdd_seq 0 1meg
 crst rst_n 0 5f
 cready ready 0 50f
+
+* start from the bias's on state
+* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
+* can land on with some mismatch draws, so det is steered to its on level.
+.nodeset v(xdut.xbias.det)=0
 """
 
 

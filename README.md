@@ -2,7 +2,7 @@
 
 nevbuf is a unity-gain buffer hard macro for SKY130 microcontrollers. It takes the on-chip DAC output or the ADC reference (0.15 to 0.65 V) and drives 2 to 20 pF of routing, pad and sampling capacitance. It is specified to settle a 500 mV step to 0.1% within 250 ns and to draw under 200 nA while disabled.
 
-The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro.
+The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. The folded cascode's PMOS mirror is a wide-swing cascode on its own bias line vbpc, and node B sits close to the mirror node, so the open-loop gain stays above 76 dB and the offset with no mismatch below 0.35 mV. A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro.
 
 ```
              count[3:0]  clk
@@ -20,7 +20,7 @@ The amplifier is a PMOS-input folded cascode followed by a class-A common-source
               | nevbuf_  |      |                      |
               | bias     |------+---> bias_ok          |
               +----+-----+                             |
-                   | vbp vbn vbnc vbo                  |
+                   | vbp vbn vbnc vbpc vbo             |
       +------------v------ nevbuf_core ----------------v------------+
       |  vin --> nevbuf_stage1 --B--> nevbuf_output --+-----------> vout
       |  fb ---> folded cascode        PMOS driver    |             |
@@ -32,49 +32,53 @@ The amplifier is a PMOS-input folded cascode followed by a class-A common-source
 
 ## Results
 
-The amplifier core (stage 1, the compensation and the output stage) is drawn, and every row is judged on its extraction (capacitance only), with the bias and the switches as schematic with junction areas and estimated wire loads between the blocks. The extracted figures come from `signoff run signoff/nevbuf.toml` of this revision. The schematic figures come from `signoff run signoff/nevbuf.toml --only spec` on the same circuits with the core's three blocks listed as schematic cells, run once outside CI. A worst figure is the worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and over the load and input values that the row names. The place given is that of the extracted figure.
+The amplifier core (stage 1, the compensation and the output stage) is drawn, and every row is judged on its extraction (capacitance only), with the bias and the switches as schematic with junction areas and estimated wire loads between the blocks. The extracted figures come from `signoff run signoff/nevbuf.toml` of this revision. The schematic figures come from `signoff run --only spec` on a copy of the configuration that lists stage 1, the compensation and the output stage as schematic cells in place of the drawn core, run once outside CI. A worst figure is the worst over the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and over the load and input values that the row names. The place given is that of the extracted figure.
 
 | Row | Limit | Extracted | Schematic | Where | Status |
 |---|---|---|---|---|---|
-| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 72.2 ns | 66.2 ns | tt | met |
-| settle_rise | at most 250 ns | 108.0 ns | 98.6 ns | ss_cold | met |
-| settle_fall | at most 250 ns | 97.4 ns | 83.2 ns | ss_cold | met |
-| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 125.2 ns | 117.8 ns | ss_cold, sample 13 | met |
-| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 117.2 ns | 105.4 ns | ss_cold, sample 22 | met |
-| ugb, 10 pF | at least 10 MHz | 13.0 MHz | 13.6 MHz | ss_cold, vin = 0.65 V | met |
-| phase_margin, 2 and 20 pF | at least 55 deg | 63.5 deg | 66.1 deg | ff_hot, 20 pF, vin = 0.15 V | met |
-| gain_margin, 2 and 20 pF | at least 10 dB | 13.0 dB | 13.4 dB | ss_cold, 20 pF, vin = 0.15 V | met |
-| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.42 mV | 1.68 mV | ss_cold | met |
-| wake, count = 1 and 4 | at most 2 us | 0.815 us | 0.815 us | ss_cold | met |
-| startup, from en and from a supply ramp | at most 0.5 us | 0.397 us | 0.398 us | ss_cold | met |
-| power_down, clk running | at most 200 nA | 53.4 nA | 54.2 nA | ff_hot | met |
-| quiescent | at most 800 uA | 378 uA | 378 uA | tt | met |
-| dc_gain (stretch) | at least 75 dB | 59.4 dB | 59.4 dB | ff_hot, vin = 0.15 V | missed |
-| psrr at 100 kHz (stretch) | at least 40 dB | 62.7 dB | 62.9 dB | ss_cold | met |
+| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 82.8 ns | 78.3 ns | tt | met |
+| settle_rise | at most 250 ns | 108.8 ns | 98.0 ns | ss_cold | met |
+| settle_fall | at most 250 ns | 115.6 ns | 106.4 ns | ss_cold | met |
+| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 127.9 ns | 114.7 ns | ss_cold, sample 4 | met |
+| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 132.7 ns | 122.0 ns | ss_cold, sample 32 | met |
+| ugb, 10 pF | at least 10 MHz | 13.1 MHz | 13.7 MHz | ss_cold, vin = 0.65 V | met |
+| phase_margin, 2 and 20 pF | at least 55 deg | 65.1 deg | 66.7 deg | ff_hot, 20 pF, vin = 0.15 V | met |
+| gain_margin, 2 and 20 pF | at least 10 dB | 11.5 dB | 11.9 dB | ff_hot, 20 pF, vin = 0.15 V | met |
+| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.69 mV | 1.30 mV | ss_cold | met |
+| wake, count = 1, 4 and 0 | at most 2 us | 1.565 us | 1.565 us | ss_cold, count = 0 | met |
+| startup, from en and from a supply ramp | at most 0.5 us | 0.298 us | 0.295 us | ss_cold | met |
+| power_down, clk running | at most 200 nA | 50.5 nA | 52.1 nA | ff_hot | met |
+| quiescent | at most 800 uA | 407 uA | 407 uA | tt | met |
+| dc_gain (stretch) | at least 75 dB | 76.3 dB | 76.3 dB | ff_hot, vin = 0.15 V | met |
+| psrr at 100 kHz (stretch) | at least 40 dB | 61.3 dB | 61.2 dB | ss_cold | met |
 | droop_ready (own row) | 0 ns | 0 ns | 0 ns | every corner | met |
-| droop_vout (own row) | at most 0.5 mV | 0.140 mV | 0.138 mV | ff_hot | met |
-| power_down_clock_held (own row) | at most 200 nA | 4.4 nA | 6.1 nA | ff_hot | met |
-| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 13.0 MHz | | ss_cold, vin = 0.65 V | met |
-| model_agreement: model against transistor settling | at most 15% | 11.0% (80.1 ns against 72.2 ns) | | tt | met |
+| droop_vout (own row) | at most 0.5 mV | 0.235 mV | 0.231 mV | ff_hot | met |
+| offset_systematic (own row): offset with no mismatch, vin = 0.15, 0.4 and 0.65 V | -0.5 to 0.5 mV | 0.153 to 0.334 mV | 0.155 to 0.332 mV | ff_hot, vin = 0.15 V | met |
+| wake_clamped (own row): highest vout from en to the clamp's release, count = 1, 4 and 0 | at most 10 mV | 4.72 mV | 4.91 mV | ff_hot | met |
+| power_down_clock_held (own row) | at most 200 nA | 2.9 nA | 4.8 nA | ff_hot | met |
+| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 13.1 MHz | | ss_cold, vin = 0.65 V | met |
+| model_agreement: model against transistor settling | at most 15% | 8.8% (90.0 ns against 82.8 ns) | | tt | met |
 | seq_bench: failures of the sequencer bench | 0 | 0 | | RTL, Icarus | met |
 | seq_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | seq_route: violations after routing | 0 | 0 | | sky130hd | met |
 | seq_setup: worst setup slack, 5% derate | at least 0 ns | 5.13 ns | | fast corner, rst_n input bound | met |
 | seq_hold: worst hold slack, 5% derate | at least 0 ns | 0.171 ns | | fast corner | met |
 
-The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, outside CI) the sigma is 1.50 mV extracted and 1.54 mV on the schematic, and 1.52 and 1.49 mV over seeds 41 to 200, so the mismatch of the drawn pair scales as on the schematic.
+The mean of the 40 offset samples is -0.16 mV beside their sigma of 1.69 mV (extracted, sign-off run). The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI) the sigma is 1.60 mV and the mean 0.10 mV, and over seeds 41 to 200 the sigma is 1.57 mV. The schematic run first gave an offset sigma of 63 mV, because in sample 21 the operating point landed on an unstable equilibrium of the bias detector with bias_ok low and vout at vss. A transient from that point, and one from en rising, both reach the on state. The operating-point benches now steer the detector node to its on level with a .nodeset, and the schematic figure above comes from the offset bench run again with it.
+
+The open-loop DC gain is 76.3 to 86.8 dB over the corners and both ends of the input range, read at 10 Hz, where the loop gain is flat. The offset with no mismatch comes from node B sitting 80 to 170 mV above the mirror node. The stage-1 block bench (doc/block_benches.md) gives node B's resistance each way.
 
 The loopgain bench prints the effective damping and natural frequency beside the loop gain. omega'n is read where the phase crosses -180 degrees, xi' comes from Eq. (13) of Aminzadeh and Lotfi, "On the Power Efficiency of Cascode Compensation over Miller Compensation in Two-Stage Operational Amplifiers", Section 2, and xi from Eq. (14). g_mB and C_C are read from node A's admittance with vout, node B and the cascode gate held at AC ground, since the extraction renumbers the devices. From `signoff run signoff/nevbuf.toml` of this revision (extracted core), at tt and vin = 0.15 V:
 
 | Load | UGB | Phase margin | Gain margin | omega'n / 2 pi | xi' | xi |
 |---|---|---|---|---|---|---|
-| 2 pF | 16.4 MHz | 77.6 deg | 22.1 dB | not read | not read | not read |
-| 10 pF | 16.5 MHz | 73.3 deg | 16.1 dB | 92.7 MHz | 0.59 | 0.65 |
-| 20 pF | 16.4 MHz | 68.2 deg | 13.6 dB | 66.5 MHz | 0.82 | 0.87 |
+| 2 pF | 16.6 MHz | 77.8 deg | 16.3 dB | not read | not read | not read |
+| 10 pF | 16.8 MHz | 74.3 deg | 15.0 dB | 90.1 MHz | 0.58 | 0.64 |
+| 20 pF | 16.9 MHz | 69.8 deg | 11.8 dB | 65.6 MHz | 0.79 | 0.84 |
 
-With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.46 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
+With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.39 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
-The sign-off command labels the netlist of every row "schematic" in spec/values.csv and in the messages of `signoff sim`, although the cells.spice of each run holds the core as "extracted by Magic". The figures above are those of that extraction. The stretch row dc_gain is missed and stays listed, with its best figure, in signoff/pending, which CI prints. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
+The sign-off command labels the netlist of every row "schematic" in spec/values.csv and in the messages of `signoff sim`, although the cells.spice of each run holds the core as "extracted by Magic". The figures above are those of that extraction. signoff/pending, which CI prints, lists only the pin range for a 50 pF external pin, which is not built yet. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
 
 ## Layout of the core
 
@@ -96,31 +100,36 @@ The devices' share of node A includes about 90 fF between the MIM plates. Node B
 
 ## Model
 
-model/nevbuf/model.py is the amplifier's model. It follows Eqs. (1) to (17) of Aminzadeh and Lotfi, Section 2, and extends Eq. (1) with the nodes that this single-ended stage adds: node A's pole, node A' and the mirror's pole and zero, the tail node with the input devices' gate capacitance, the driver's gate-drain capacitance, and the output sink's gate line, which loads the output as a series RC branch. A large-signal step adds the pair's steering of the tail current, the driver's cut-off, its output conductance, which goes with its current, and the mirror's triode region, which stops node B. The model gives the loop gain and its margins, xi, xi' and omega'n by Eqs. (7), (12) and (14), the phase margin by Eq. (16), each edge's slew limit and settling time, and the input offset from the pair, sinks and mirror with the kit's threshold mismatch slopes. The output noise is integrated from a .noise run of the whole buffer by model/nevbuf/noise.py. ngspice's devices are silent in transient, so the noise figure is an estimate from .noise.
+model/nevbuf/model.py is the amplifier's model. It follows Eqs. (1) to (17) of Aminzadeh and Lotfi, Section 2, and extends Eq. (1) with the nodes that this single-ended stage adds: node A's pole, node A', the mirror node and the sources of the two mirror cascodes (cm and cb), the tail node with the input devices' gate capacitance, the input devices' and the driver's gate-drain capacitance, and the output sink's gate line, which loads the output as a series RC branch. A large-signal step adds the pair's steering of the tail current, the driver's cut-off, its output conductance, which goes with its current, and the triode regions of the mirror cascode and the mirror device, which stop node B. The model gives the loop gain and its margins, xi, xi' and omega'n by Eqs. (7), (12) and (14), the phase margin by Eq. (16), each edge's slew limit and settling time, the open-loop DC gain from the devices' output conductances, the input offset with no mismatch, and the input offset sigma from the pair, sinks, mirror and cascodes with the kit's threshold mismatch slopes. The output noise is integrated from a .noise run of the whole buffer by model/nevbuf/noise.py. ngspice's devices are silent in transient, so the noise figure is an estimate from .noise.
 
-The command bench `model` (benches/model.py) takes every parameter from block benches of the same netlist that the sign-off simulates: node admittances read with AC holds, and device currents and g_m from the operating point, with the devices found by their nets because the extraction renumbers them. It then runs the settle bench's own deck (the whole buffer's 0.15 to 0.65 V step into 10 pF) and a loop gain run, and prints the model's figures beside the transistors'. Each edge takes the parameters of its final level. From `signoff run signoff/nevbuf.toml` of this revision, at tt with the core extracted:
+The model's DC gain takes node B's resistance looking up through the cascoded mirror and looking down through M_B over node A, and a third path: a change of node B's voltage moves M_B's current, part of which flows through the input pair's drain conductance to node A' and comes back onto node B through the mirror. That path roughly doubles the down side's conductance. The systematic offset is V(B) - V(m) acting through the same three paths, since node B sits above the mirror node, which the driver's and the mirror's gate voltages set.
+
+The command bench `model` (benches/model.py) takes every parameter from block benches of the same netlist that the sign-off simulates: node admittances read with AC holds, and device currents and g_m from the operating point, with the devices found by their nets because the extraction renumbers them. It then runs the settle bench's own deck (the whole buffer's 0.15 to 0.65 V step into 10 pF), a loop gain run and an operating point of the buffer, and prints the model's figures beside the transistors'. Each edge takes the parameters of its final level. From `signoff run signoff/nevbuf.toml` of this revision, at tt with the core extracted:
 
 | Figure | Model | Transistors |
 |---|---|---|
-| settling, rising edge | 80.1 ns | 72.2 ns |
-| settling, falling edge | 71.7 ns | 71.6 ns |
-| settle_error_pct (row model_agreement) | 11.0% | |
-| slew, rising and falling | 10.1 and 12.8 V/us | 10.2 and 12.8 V/us |
-| slew limit, rising: I_tail / (C_C + C_tail) | 10.0 V/us | |
-| slew limit, falling: I_out / (C_L + C_C) | 13.9 V/us | |
-| linear settling alone, rising and falling | 54.7 and 52.4 ns | |
-| UGB, 10 pF | 16.4 MHz (GBW by Eq. (6) 17.1 MHz) | 16.5 MHz |
-| phase margin, 10 pF | 78.9 deg (84.1 deg by Eq. (16)) | 73.3 deg |
-| gain margin, 10 pF | 15.8 dB | 16.1 dB |
-| omega'n / 2 pi, 10 and 20 pF | 136 and 101 MHz by Eq. (12), 113 and 81 MHz as the model's -180 degree point | 92.7 and 66.5 MHz |
-| xi', 10 and 20 pF | 0.41 and 0.55 by Eq. (12) | 0.60 and 0.83 |
-| xi, 10 and 20 pF | 0.45 and 0.57 by Eq. (14) | 0.66 and 0.87 |
-| input offset sigma | 1.54 mV (pair 0.96, sinks 0.81, mirror 0.89) | 1.42 mV over 40 seeds and 1.50 mV over 200, at ss_cold |
-| output noise, 10 Hz to 100 MHz | 289 uV rms (estimate from .noise) | |
+| settling, rising edge | 75.3 ns | 73.1 ns |
+| settling, falling edge | 90.0 ns | 82.8 ns |
+| settle_error_pct (row model_agreement) | 8.8% | |
+| slew, rising and falling | 10.3 and 11.1 V/us | 10.3 and 11.3 V/us |
+| slew limit, rising: I_tail / (C_C + C_tail) | 10.1 V/us | |
+| slew limit, falling: I_out / (C_L + C_C) | 13.7 V/us | |
+| linear settling alone, rising and falling | 47.4 and 45.0 ns | |
+| UGB, 10 pF | 16.4 MHz (GBW by Eq. (6) 17.2 MHz) | 16.8 MHz |
+| phase margin, 10 pF | 77.0 deg (85.1 deg by Eq. (16)) | 74.3 deg |
+| gain margin, 10 pF | 14.6 dB | 15.0 dB |
+| omega'n / 2 pi, 10 and 20 pF | 146 and 109 MHz by Eq. (12), 104 and 77 MHz as the model's -180 degree point | 90.1 and 65.6 MHz |
+| xi', 10 and 20 pF | 0.36 and 0.48 by Eq. (12) | 0.59 and 0.80 |
+| xi, 10 and 20 pF | 0.40 and 0.51 by Eq. (14) | 0.64 and 0.84 |
+| open-loop DC gain, vin = 0.15 V | 81.0 dB (stage 1 57.3 dB, output stage 23.7 dB) | 80.8 dB |
+| node B's resistance, vin = 0.15 V | 3.22 MOhm (up 47.0, down 5.79, back through the mirror 8.56) | 3.25 MOhm |
+| input offset with no mismatch, vin = 0.4 V | 0.178 mV (V(B) - V(m) = 121 mV) | 0.179 mV |
+| input offset sigma | 1.54 mV (pair 0.96, sinks 0.82, mirror 0.89, M_B 0.11, mirror cascodes 0.02) | 1.69 mV over 40 seeds and 1.60 mV over 200, at ss_cold |
+| output noise, 10 Hz to 100 MHz | 300 uV rms (estimate from .noise) | |
 
-The transistors' xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole and the mirror, which pull that point down, so the two differ by about a third. The extended model's own -180 degree point lies 20% above the transistors', and its phase margin 5.6 degrees higher. Holding the bias lines vbnc, vbn, vbp and vbo at AC ground moves the transistors' phase margin by less than 0.5 degrees, so the lines are not the cause. Compared node by node in a 10 pF loop gain run at tt, node A' and the mirror node of the transistors lag the model's by about 10 degrees at 16 MHz. With node B held, the mirror's current transfer has its pole at 50 MHz, as in the model (54 MHz), and the mirror node's 39.5 fF to node B, which the model leaves out, accounts for less than 2 degrees of phase margin. The rest of the difference is not located. The same bench at ss_cold and ff_hot, run once outside CI, gave settle_error_pct of 7.1% and 8.4%.
+The transistors' node B resistance is read from node B's admittance in the model's block bench. Their xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole, the mirror and the cascode sources, which pull that point down, so Eq. (12) puts omega'n about 60% above the transistors' -180 degree point. The extended model's own -180 degree point lies 16 to 18% above the transistors', and its phase margin at 10 pF 2.7 degrees higher. The same bench at ss_cold and ff_hot, run once outside CI on this revision, gave settle_error_pct of 4.9% and 13.1% (`signoff sim signoff/nevbuf.toml model --corner ss_cold` and `--corner ff_hot`). At ff_hot the model's falling edge recovers from its undershoot more slowly than the transistors'.
 
-At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots by about 50 mV while node B comes back from the mirror's triode region, and then settles as a small-signal step. The cascode gate line vbnc still moves by up to 13 mV on a falling edge, but the stiffened line leaves less than 0.25 mV of it on vout, and the model leaves it out. The folding sinks make about 60% of the output noise, because their g_m is five times the pair's. The degeneration resistors and the bias resistors make 7.4%, so the poly resistors do make noise in .noise.
+At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots while node B comes back from the cascode's triode region, and then settles as a small-signal step. The output sink's gate-drain capacitance kicks its gate line vbo on the falling edge, and the line takes part of the sink's current, so the falling edge slews at 11.3 V/us rather than the sink's own limit of 13.7 V/us. The degeneration resistors and the bias resistors make 6.5% of the output noise, so the poly resistors do make noise in .noise.
 
 ## Sequencer
 
@@ -149,7 +158,7 @@ The worst setup slack is that of the 5 ns bound on the rst_n input, not of a reg
 | count[3:0] | digital in | tied | N, cycles from bias-good to release, 0 reads as 16 |
 | ready | digital out | vdd levels | 1 only while vout is valid |
 
-After en rises, the bias starts and raises bias_ok. The sequencer leaves reset two cycles later, counts N cycles, releases the clamp and raises ready six cycles (375 ns) after that. A low en powers the analog blocks down at once and removes the sequencer's supply. A dip of bias_ok while on is ignored for about 1 us (1.29 us at tt and 0.88 to 1.64 us at the crossings in the switches block bench, schematic), so a fast supply step never resets the sequencer, which can run with its clock stopped. Set count to 4 unless the system needs a faster wake-up. The wake row is run at count = 1 and count = 4, and ready comes 12 cycles after bias_ok at count = 4.
+After en rises, the bias starts and raises bias_ok. The sequencer leaves reset two cycles later, counts N cycles, releases the clamp and raises ready six cycles (375 ns) after that. A low en powers the analog blocks down at once and removes the sequencer's supply. A dip of bias_ok while on is ignored for about 1 us (1.29 us at tt and 0.88 to 1.64 us at the crossings in the switches block bench, schematic), so a fast supply step never resets the sequencer, which can run with its clock stopped. Set count to 4 unless the system needs a faster wake-up. The wake row is run at count = 1, 4 and 0 (16 cycles), and ready comes 12 cycles after bias_ok at count = 4. While waking, the bias charges the sinks' gate lines before the tail current flows and holds the cascode gate line vbnc at vss until bias_ok, then releases it on an RC ramp, so vout stays within 5 mV of vss until the clamp's release (own row wake_clamped).
 
 ## Files
 

@@ -4,31 +4,43 @@ The block benches under benches/blocks/ hold no locked rows. They are run with `
 
 ## First stage (stage1_op)
 
-The bench biases the whole analog macro as a unity-gain buffer and reads stage 1 at both ends of the input range. The node A pole is g_mB / C_A, where C_A is taken from the node's admittance at 100 MHz with vout, node B and the cascode gate held at AC ground, less C_C. The mirror node is probed the same way, one probe at a time. Margins are V_DS - V_DS,sat.
+The bench biases the whole analog macro as a unity-gain buffer and reads stage 1 at both ends of the input range. The node A pole is g_mB / C_A, where C_A is taken from the node's admittance at 100 MHz with vout, node B and the cascode gates held at AC ground, less C_C. The mirror node and the two cascode sources are probed the same way, one at a time, each pole as the node's conductance at 1 kHz over its capacitance at 100 MHz. Node B's resistance looking down is M_B's drain resistance over node A, R_A + r_o (1 + g_mB R_A), with R_A node A's own resistance at 1 kHz less M_B's conductance. Looking up, it is read from node B's admittance with node A and the mirror node held, less M_B's g_ds. Node B in all is read with only vout and the cascode gates held, so it includes the path by which M_B's current change returns through the input pair's drain conductance and the mirror. Margins are V_DS - V_DS,sat. GBW is g_mi / C_C.
 
 | Figure | ss_cold, vin = 0.65 V | ff_hot, vin = 0.15 V | tt, vin = 0.15 V |
 |---|---|---|---|
-| g_mi (uS) | 200 | 273 | 230 |
-| g_mB, g_m + g_mb (uS) | 1185 | 1710 | 1420 |
-| g_mB / g_mi | 5.93 | 6.28 | 6.17 |
-| pair \|V_GS\| (V) | 0.710 | 0.340 | 0.533 |
-| tail V_SD (V) | 0.260 | 1.490 | 1.117 |
-| tail margin (V) | 0.164 | 1.328 | 0.990 |
-| node A (V) | 0.179 | 0.305 | 0.241 |
-| sink margin (V) | 0.108 | 0.165 | 0.137 |
-| cascode margin (V) | 0.268 | 0.741 | 0.522 |
-| pair margin (V) | 1.144 | 0.130 | 0.395 |
-| output sink margin at vout = vin (V) | 0.605 | 0.070 | 0.088 |
-| C_A (pF) | 0.67 | 0.50 | 0.57 |
-| node A pole (MHz) | 281 | 547 | 399 |
-| mirror node capacitance (pF) | 0.60 | 0.55 | 0.58 |
-| mirror pole (MHz) | 54 | 75 | 63 |
+| g_mi (uS) | 199 | 269 | 228 |
+| g_mB, g_m + g_mb (uS) | 1137 | 1623 | 1356 |
+| g_mB / g_mi | 5.72 | 6.03 | 5.94 |
+| GBW (MHz) | 14.0 | 24.4 | 18.1 |
+| pair \|V_GS\| (V) | 0.713 | 0.349 | 0.537 |
+| tail margin (V) | 0.162 | 1.320 | 0.985 |
+| node A (V) | 0.214 | 0.355 | 0.283 |
+| node B (V) | 0.453 | 1.044 | 0.767 |
+| mirror node (V) | 0.372 | 0.873 | 0.635 |
+| vbpc (V) | 0.137 | 0.452 | 0.305 |
+| sink margin (V) | 0.142 | 0.216 | 0.179 |
+| M_B margin (V) | 0.191 | 0.602 | 0.417 |
+| pair margin (V) | 1.112 | 0.087 | 0.357 |
+| mirror margin (V) | 0.101 | 0.192 | 0.147 |
+| output cascode margin (V) | 0.817 | 0.336 | 0.558 |
+| diode side's cascode margin (V) | 0.897 | 0.505 | 0.689 |
+| vbpc sink margin (V) | 0.066 | 0.312 | 0.201 |
+| output sink margin at vout = vin (V) | 0.611 | 0.081 | 0.096 |
+| node A's own resistance (kOhm) | 65.3 | 28.8 | 47.7 |
+| node B looking down (MOhm) | 5.76 | 4.23 | 6.20 |
+| node B looking up (MOhm) | 73.8 | 59.0 | 93.7 |
+| node B in all (MOhm) | 3.26 | 2.10 | 3.25 |
+| C_A (pF) | 0.63 | 0.53 | 0.57 |
+| node A pole (GBW) | 20.5 | 20.1 | 21.0 |
+| mirror pole (GBW) | 4.21 | 3.45 | 3.88 |
+| diode side's cascode source pole (GBW) | 36.3 | 31.8 | 34.5 |
+| output cascode source pole (GBW) | 35.8 | 30.7 | 33.7 |
 
-GBW = g_mi / C_C is 24.6 MHz at ff_hot (C_C at its low corner, 1.76 pF, on the schematic), so the node A pole lies at 22 GBW there and meets the plan's budget of at least 20 GBW. At tt it is 22 GBW and at ss_cold 20 GBW. The mirror pole, the mirror node's conductance at 1 kHz over its capacitance at 100 MHz, lies at 3.0 GBW at ff_hot, 3.5 GBW at tt and 3.9 GBW at ss_cold, just at the plan's budget of 3 GBW. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.1 to 0.17 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance (at the first cut it read 4.5 pF at 1 MHz and a flat 0.8 pF above 40 MHz), so C_A is read at 100 MHz, close to the pole itself.
+These figures come from `signoff sim signoff/nevbuf.toml stage1_op --corner CORNER --schematic` on the circuits of the README's results table. At ff_hot and vin = 0.15 V, where the budget is set, node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB / g_mi is 6.03, the node A pole lies at 20.1 GBW, the mirror pole at 3.45 GBW and the cascode sources above 30 GBW, so every budget of the plan holds there. At ss_cold g_mB / g_mi falls to 5.5 to 5.7 and the node A pole to 19.3 GBW at vin = 0.15 V, below the budgets that the plan sets at ff_hot, and the gain margin at ss_cold is still 11.6 dB (sign-off run, extracted). Node B in all is about half of the down side alone, because a change of node B's voltage moves M_B's current, and part of that current flows through the input pair's drain conductance to node A' and returns onto node B through the mirror. At ss_cold with vin = 0.65 V node B sits at 0.45 V, and the output cascode still has 0.82 V of margin, while vbpc at 0.137 V leaves its own sink 66 mV above V_DS,sat, in weak inversion where 4 kT/q is 80 mV. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.14 to 0.22 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance, so C_A is read at 100 MHz, close to the pole itself.
 
 ## Power-down switches (pdsw)
 
-The bench drives the block alone, with vbn from a diode-connected device, 60 uA pulling node B down, 20 pF on vout and a charge-pulse load on vdd_seq. It counts its own misses in `failures`.
+The bench drives the block alone, with vbn from a diode-connected device, 60 uA pulling node B down, 20 pF on vout and a charge-pulse load on vdd_seq. It counts its own misses in `failures`. The figures come from `signoff sim signoff/nevbuf.toml pdsw --corner tt` on the circuits of the README's results table. The clamp is 16/0.5 um, about 130 Ohm, and adds 11.8 fF to vout.
 
 | Figure | tt | Bench limit |
 |---|---|---|
@@ -37,7 +49,7 @@ The bench drives the block alone, with vbn from a diode-connected device, 60 uA 
 | rst_n fall after bias_ok is held low (ns) | 1292 | at least 700 |
 | rst_n minimum during a 200 ns bias_ok dip (V) | 1.800 | 0.9 vdd |
 | rst_n fall with the bias dead (us) | 25.2 | 80 |
-| clamp, release low to vout under 1 mV (ns) | 149 | 1000 |
+| clamp, release low to vout under 1 mV (ns) | 17.3 | 1000 |
 | node B below vdd while clamped (mV) | 24.2 | 50 |
 | vdd_seq droop (%) | 2.98 | 5 |
 | disabled supply current (nA) | 0.095 | 10 |

@@ -121,3 +121,7 @@ Before the changes above, the bias current reached its 10% band only 0.430 us af
 ## Cascode gate ramp against the earliest release
 
 The ramp of vbnc from bias_ok into 2% of its final level is 98 ns at ss_cold, 131 ns at tt and 156 ns at ff_hot (`signoff sim signoff/nevbuf.toml wake --corner CORNER --schematic`). The release comes 2 + N cycles after bias_ok and can come 125 ns after it at count = 1, so at tt and ff_hot an unlucky clock phase releases the clamp before the ramp ends, and ss_cold is 2% short of 100 ns. The ramp is an RC charge of nc through R_c, and R_c and the MIM capacitor move together by about 30% over the corners, while the window between 100 ns and 125 ns is 25% wide. In the wake runs every ramp ended before the release (by 23 to 46 ns at count = 1). This is not fixed.
+
+## Gain margin under 10 dB at two crossings
+
+With the cascoded mirror, M_B at L = 0.55 um and C_C at 2.0 pF, `make crossings` found a gain margin of 9.80 dB at ff with -40 C and 9.90 dB with ss transistors and low res and cap (20 pF, vin = 0.15 V, extracted core), where the old core had 11.7 and 11.0 dB. At the sign-off corners the worst was 11.5 dB. The mirror cascodes' source poles, the larger M_B on node A and the driver's longer channel on node B each pull the -180 degree point down a little. A 2 pF capacitor from vbpc to vdd brought only 0.15 to 0.3 dB, and it would hold the cascodes off for some 300 ns at enable, so it was dropped. C_C is now five 14.7 um units (2.2 pF), which gives 10.4 and 10.5 dB at those crossings and at least 11.9 dB at the sign-off corners (`signoff sim benches/crossings.toml loopgain --corner ff_hot --at temp=-40` and `--corner ss_cold_rc_low`, extracted), and lowers the ugb at ss_cold from 13.1 to 11.9 MHz. The ff -40 C case is kept as the own row gain_margin_ff_cold.
