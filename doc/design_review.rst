@@ -15,12 +15,12 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - R1
      - At g_mB/g_mi = 4 and a node A pole of 10 GBW, node A's pole and the mirror's zero move the -180 degree point below omega'n, for 7.5 to 9.5 dB of gain margin against the 10 dB row.
      - high
-     - g_mB/g_mi of at least 6 and a node A pole of at least 20 GBW at ff_hot, mirror pole of at least 3 GBW. As built, g_mB/g_mi is 6.3 at ff_hot and 5.9 at ss_cold, the node A pole is 21.5 GBW at ff_hot, after node A was raised clear of the sinks' saturation (see the design failure notes), and the mirror pole is 3.0 GBW there. At the crossing of ss transistors with low res and cap, outside the sign-off corners, the node A pole is only 13 GBW and the gain margin 11.6 dB on the schematic and 11.0 dB on the extracted core.
-     - The loopgain bench at every corner, 2 and 20 pF, vin = 0.15 and 0.65 V, on the extracted core. The stage-1 block bench prints g_mB, g_mi and the node A pole on the schematic. Both were run at the crossings with `make crossings`, and `make nets` holds the routes on node A to 30 fF.
+     - g_mB/g_mi of at least 6 and a node A pole of at least 20 GBW at ff_hot, mirror pole of at least 3 GBW. As built with the cascoded mirror and C_C of 2.2 pF, g_mB/g_mi is 6.03 at ff_hot and 5.5 at ss_cold, the node A pole is 22.2 GBW at ff_hot, with node A raised clear of the sinks' saturation (see the design failure notes), and the mirror pole is 3.8 GBW there. At the crossings of ss transistors with low res and cap and of ff with -40 C, outside the sign-off corners, the gain margin is 10.5 and 10.4 dB on the extracted core.
+     - The loopgain bench at every corner, 2 and 20 pF, vin = 0.15 and 0.65 V, on the extracted core, and the own row gain_margin_ff_cold at ff with -40 C. The stage-1 block bench prints g_mB, g_mi and the node A pole on the schematic. Both were run at the crossings with `make crossings`, and `make nets` holds the routes on node A to 30 fF.
    * - R2
      - An input pair with L of 0.5 um or more needs 1.08 V of V_SG at ss_cold, so at vin = 0.65 V the tail has no headroom. At L = 0.15 um a 250 um pair alone gives close to 2 mV of offset sigma.
      - high
-     - Pair at L = 0.15 um and W = 500 um, with large sinks and a degenerated mirror for the rest of the offset budget. As built, |V_GS| is 0.71 V at ss_cold, the tail keeps 0.17 V of margin, and the offset sigma of 40 seeds is 1.77 mV.
+     - Pair at L = 0.15 um and W = 500 um, with large sinks and a degenerated mirror for the rest of the offset budget. As built, |V_GS| is 0.71 V at ss_cold, the tail keeps 0.17 V of margin, and the offset sigma of 40 seeds is 1.77 mV (first cut, schematic).
      - The stage-1 block bench prints |V_GS| and the tail's margin at vin = 0.65 V, ss_cold. The offset bench runs 40 seeds at ss_cold. The loopgain bench runs vin = 0.65 V at ss_cold.
    * - R3
      - A constant-gm bias gives NMOS their largest overdrive at ff_hot, where an output sink sized at ss_cold is in triode at vout = 0.15 V.
@@ -85,12 +85,12 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - B2
      - A cascoded mirror alone leaves 70.7 dB of DC gain at ff_hot with vin = 0.15 V, because M_B over the low resistance of node A gives node B only about 1.4 MOhm looking down, and 0.6 to 0.75 mV of offset with no mismatch from V(B) - V(m) acting through M_B and M_B'.
      - high
-     - The mirror is a wide-swing cascode on vbpc, M_B is 88/0.55 (from 72/0.3), the output sink is 600/0.5 and the driver's L is 0.3 um so that node B sits near the mirror node. As built, the DC gain is 76.3 dB at ff_hot with vin = 0.15 V (86.8 dB at best), and the offset with no mismatch 0.15 to 0.33 mV, with node B 80 to 170 mV above the mirror node. At ff_hot and vin = 0.15 V node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB/g_mi is 6.03, the node A pole 20.1 GBW, the mirror pole 3.45 GBW and the cascode sources above 30 GBW (stage-1 block bench, schematic).
+     - The mirror is a wide-swing cascode on vbpc, M_B is 88/0.55 (from 72/0.3), the output sink is 600/0.5 and the driver's L is 0.3 um so that node B sits near the mirror node. As built, the DC gain is 76.3 dB at ff_hot with vin = 0.15 V (86.8 dB at best), and the offset with no mismatch 0.15 to 0.33 mV, with node B 80 to 170 mV above the mirror node. At ff_hot and vin = 0.15 V node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB/g_mi is 6.03, the node A pole 22.2 GBW, the mirror pole 3.80 GBW and the cascode sources above 33 GBW (stage-1 block bench, schematic).
      - The loopgain bench's dc_gain at every corner and both inputs (stretch row dc_gain), the own row offset_systematic at vin = 0.15, 0.4 and 0.65 V and every corner, and the stage-1 block bench, which prints node B's resistance each way, g_mB/g_mi, the node A pole and the cascode source poles.
    * - B3
      - With the tail held off until vbn is up, vout still rises to 29 to 55 mV while the clamp is on, because vbnc overshoots with vbp through its replica and M_B lifts node A while node B is held at vdd.
      - high
-     - vbnc is held at vss until bias_ok and released on an RC ramp. The start-up charges the sinks' gate lines ahead of the tail current, stops its kick near the final bias level so that vbnc and nc do not overshoot, and the clamp is 16/0.5 um. As built, vout stays within 1.1 to 4.7 mV of vss until the release (extracted). The ramp reaches 2% of its level 100 ns (ss_cold) to 157 ns (ff_hot) after bias_ok, so at tt and ff_hot it can end after the earliest release at count = 1, which comes 125 ns after bias_ok with the worst clock phase. An RC ramp spreads by 1.6 over the corners while that window allows 1.25, so this part of the fix is not met (see the design failure notes).
+     - vbnc is held at vss until bias_ok and released on an RC ramp. The start-up charges the sinks' gate lines ahead of the tail current, stops its kick near the final bias level so that vbnc and nc do not overshoot, and the clamp is 16/0.5 um. As built, vout stays within 1.1 to 4.8 mV of vss until the release (extracted). The ramp reaches 2% of its level 100 ns (ss_cold) to 157 ns (ff_hot) after bias_ok, so at tt and ff_hot it can end after the earliest release at count = 1, which comes 125 ns after bias_ok with the worst clock phase. An RC ramp spreads by 1.6 over the corners while that window allows 1.25, so this part of the fix is not met (see the design failure notes).
      - The own row wake_clamped (the highest vout from en to the clamp's release) at every corner and at count = 1, 4 and 0, and the startup, wake and droop benches at every corner.
    * - B4
      - Both circuit faults patch the bias block's schematic. Once the bias is drawn every bench simulates its extraction, so neither fault would be caught.

@@ -254,7 +254,7 @@ def plot_wake():
     run = WAKE_RUN
     en_at = post_option("wake", "--en-at")
     wake_us = figure_of(run, run.corner, "wake_us")
-    print(f"wake-up {wake_us:.3f} us, the later of both counts (from {run.name})")
+    print(f"wake-up {wake_us:.3f} us, the latest of the counts that the deck runs (from {run.name})")
 
     rows = ["en", "bias_ok", "unclamp", "ready"]
     fig, axes = plt.subplots(len(rows) + 1, 1, sharex=True, figsize=SIZE,

@@ -36,35 +36,36 @@ The amplifier core (stage 1, the compensation and the output stage) is drawn, an
 
 | Row | Limit | Extracted | Schematic | Where | Status |
 |---|---|---|---|---|---|
-| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 82.8 ns | 78.3 ns | tt | met |
-| settle_rise | at most 250 ns | 108.8 ns | 98.0 ns | ss_cold | met |
-| settle_fall | at most 250 ns | 115.6 ns | 106.4 ns | ss_cold | met |
-| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 127.9 ns | 114.7 ns | ss_cold, sample 4 | met |
-| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 132.7 ns | 122.0 ns | ss_cold, sample 32 | met |
-| ugb, 10 pF | at least 10 MHz | 13.1 MHz | 13.7 MHz | ss_cold, vin = 0.65 V | met |
-| phase_margin, 2 and 20 pF | at least 55 deg | 65.1 deg | 66.7 deg | ff_hot, 20 pF, vin = 0.15 V | met |
-| gain_margin, 2 and 20 pF | at least 10 dB | 11.5 dB | 11.9 dB | ff_hot, 20 pF, vin = 0.15 V | met |
-| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.69 mV | 1.30 mV | ss_cold | met |
+| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 84.1 ns | 77.5 ns | tt | met |
+| settle_rise | at most 250 ns | 120.7 ns | 109.5 ns | ss_cold | met |
+| settle_fall | at most 250 ns | 115.6 ns | 99.9 ns | ss_cold | met |
+| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 142.1 ns | 127.8 ns | ss_cold, sample 4 | met |
+| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 132.4 ns | 117.0 ns | ss_cold, sample 32 | met |
+| ugb, 10 pF | at least 10 MHz | 11.95 MHz | 12.51 MHz | ss_cold, vin = 0.65 V | met |
+| phase_margin, 2 and 20 pF | at least 55 deg | 68.5 deg | 69.9 deg | ff_hot, 20 pF, vin = 0.15 V | met |
+| gain_margin, 2 and 20 pF | at least 10 dB | 11.9 dB | 12.2 dB | ss_cold, 20 pF, vin = 0.15 V | met |
+| offset_sigma, 40 mismatch seeds | at most 2 mV | 1.60 mV | 1.30 mV | ss_cold | met |
 | wake, count = 1, 4 and 0 | at most 2 us | 1.565 us | 1.565 us | ss_cold, count = 0 | met |
-| startup, from en and from a supply ramp | at most 0.5 us | 0.298 us | 0.295 us | ss_cold | met |
-| power_down, clk running | at most 200 nA | 50.5 nA | 52.1 nA | ff_hot | met |
+| startup, from en and from a supply ramp | at most 0.5 us | 0.298 us | 0.306 us | ss_cold | met |
+| power_down, clk running | at most 200 nA | 51.0 nA | 52.7 nA | ff_hot | met |
 | quiescent | at most 800 uA | 407 uA | 407 uA | tt | met |
 | dc_gain (stretch) | at least 75 dB | 76.3 dB | 76.3 dB | ff_hot, vin = 0.15 V | met |
-| psrr at 100 kHz (stretch) | at least 40 dB | 61.3 dB | 61.2 dB | ss_cold | met |
+| psrr at 100 kHz (stretch) | at least 40 dB | 61.1 dB | 61.0 dB | ss_cold | met |
 | droop_ready (own row) | 0 ns | 0 ns | 0 ns | every corner | met |
 | droop_vout (own row) | at most 0.5 mV | 0.235 mV | 0.231 mV | ff_hot | met |
+| gain_margin_ff_cold (own row): 20 pF, ff at -40 C | at least 10 dB | 10.4 dB | 10.8 dB | ff, 1.98 V, -40 C, vin = 0.15 V | met |
 | offset_systematic (own row): offset with no mismatch, vin = 0.15, 0.4 and 0.65 V | -0.5 to 0.5 mV | 0.153 to 0.334 mV | 0.155 to 0.332 mV | ff_hot, vin = 0.15 V | met |
-| wake_clamped (own row): highest vout from en to the clamp's release, count = 1, 4 and 0 | at most 10 mV | 4.72 mV | 4.91 mV | ff_hot | met |
-| power_down_clock_held (own row) | at most 200 nA | 2.9 nA | 4.8 nA | ff_hot | met |
-| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 13.1 MHz | | ss_cold, vin = 0.65 V | met |
-| model_agreement: model against transistor settling | at most 15% | 8.8% (90.0 ns against 82.8 ns) | | tt | met |
+| wake_clamped (own row): highest vout from en to the clamp's release, count = 1, 4 and 0 | at most 10 mV | 4.78 mV | 4.97 mV | ff_hot | met |
+| power_down_clock_held (own row) | at most 200 nA | 2.5 nA | 4.3 nA | ff_hot | met |
+| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 11.95 MHz | | ss_cold, vin = 0.65 V | met |
+| model_agreement: model against transistor settling | at most 15% | 8.1% (90.9 ns against 84.1 ns) | | tt | met |
 | seq_bench: failures of the sequencer bench | 0 | 0 | | RTL, Icarus | met |
 | seq_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | seq_route: violations after routing | 0 | 0 | | sky130hd | met |
 | seq_setup: worst setup slack, 5% derate | at least 0 ns | 5.13 ns | | fast corner, rst_n input bound | met |
 | seq_hold: worst hold slack, 5% derate | at least 0 ns | 0.171 ns | | fast corner | met |
 
-The mean of the 40 offset samples is -0.16 mV beside their sigma of 1.69 mV (extracted, sign-off run). The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI) the sigma is 1.60 mV and the mean 0.10 mV, and over seeds 41 to 200 the sigma is 1.57 mV. The schematic run first gave an offset sigma of 63 mV, because in sample 21 the operating point landed on an unstable equilibrium of the bias detector with bias_ok low and vout at vss. A transient from that point, and one from en rising, both reach the on state. The operating-point benches now steer the detector node to its on level with a .nodeset, and the schematic figure above comes from the offset bench run again with it.
+The mean of the 40 offset samples is -0.07 mV beside their sigma of 1.60 mV (extracted, sign-off run). The 40-seed offset figure moves whenever the netlist changes, because the extraction has a device for every finger and each draws its own mismatch. Over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI) the sigma is 1.57 mV and the mean 0.09 mV, and over seeds 41 to 200 the sigma is 1.56 mV. The schematic run first gave an offset sigma of 63 mV, because in sample 21 the operating point landed on an unstable equilibrium of the bias detector with bias_ok low and vout at vss. A transient from that point, and one from en rising, both reach the on state. The operating-point benches now steer the detector node to its on level with a .nodeset, and the schematic figures above come from a run with it.
 
 The open-loop DC gain is 76.3 to 86.8 dB over the corners and both ends of the input range, read at 10 Hz, where the loop gain is flat. The offset with no mismatch comes from node B sitting 80 to 170 mV above the mirror node. The stage-1 block bench (doc/block_benches.md) gives node B's resistance each way.
 
@@ -72,11 +73,11 @@ The loopgain bench prints the effective damping and natural frequency beside the
 
 | Load | UGB | Phase margin | Gain margin | omega'n / 2 pi | xi' | xi |
 |---|---|---|---|---|---|---|
-| 2 pF | 16.6 MHz | 77.8 deg | 16.3 dB | not read | not read | not read |
-| 10 pF | 16.8 MHz | 74.3 deg | 15.0 dB | 90.1 MHz | 0.58 | 0.64 |
-| 20 pF | 16.9 MHz | 69.8 deg | 11.8 dB | 65.6 MHz | 0.79 | 0.84 |
+| 2 pF | 15.2 MHz | 79.4 deg | 16.1 dB | not read | not read | not read |
+| 10 pF | 15.3 MHz | 76.4 deg | 15.5 dB | 93.1 MHz | 0.51 | 0.57 |
+| 20 pF | 15.4 MHz | 72.7 deg | 12.3 dB | 67.9 MHz | 0.70 | 0.74 |
 
-With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.39 mS and C_C 2.12 pF at tt on the extraction, where the schematic gives 2.02 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
+With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.39 mS and C_C 2.33 pF at tt on the extraction, where the schematic gives 2.22 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
 The sign-off command labels the netlist of every row "schematic" in spec/values.csv and in the messages of `signoff sim`, although the cells.spice of each run holds the core as "extracted by Magic". The figures above are those of that extraction. signoff/pending, which CI prints, lists only the pin range for a 50 pF external pin, which is not built yet. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
 
@@ -84,19 +85,19 @@ The sign-off command labels the netlist of every row "schematic" in spec/values.
 
 ![nevbuf_core layout](doc/nevbuf_core_layout.png)
 
-The core measures 144.6 um by 136.1 um (19,678 um2, nevbuf_core.area_um2 in `signoff run signoff/nevbuf_core.toml`). The vdd n-well at the top holds the two degeneration resistors between dummy strips, then in one row the interdigitated mirror, its two cascodes interdigitated in the same pattern (each with a dummy at either end), and the output driver, with the tail above them. Below it the input pair sits in its own n-well on the tail net, in common centroid over two rows of four 12-finger blocks (A B A B over B A B A) with a tail dummy at each row end. The cascodes M_B and M_B' have their own p-tap ring beside it, next to C_C's column of five MIM units on the right. The sinks, in two interdigitated rows, and the output sink fill the vss band at the bottom. In the core's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass. Antenna and density rules are not run.
+The core measures 144.9 um by 136.1 um (19,725 um2, nevbuf_core.area_um2 in `signoff run signoff/nevbuf_core.toml`). The vdd n-well at the top holds the two degeneration resistors between dummy strips, then in one row the interdigitated mirror, its two cascodes interdigitated in the same pattern (each with a dummy at either end), and the output driver, with the tail above them. Below it the input pair sits in its own n-well on the tail net, in common centroid over two rows of four 12-finger blocks (A B A B over B A B A) with a tail dummy at each row end. The cascodes M_B and M_B' have their own p-tap ring beside it, next to C_C's column of five MIM units on the right. The sinks, in two interdigitated rows, and the output sink fill the vss band at the bottom. In the core's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass. Antenna and density rules are not run.
 
 `make nets` prints the capacitance of the sensitive nets from the extraction, and the share of the routes against the layout extracted with every route above metal 1 removed. It fails if a route share exceeds its budget. From `make nets` of this revision:
 
 | Net | Total | Devices alone | Routes | Route budget |
 |---|---|---|---|---|
-| node A (a) | 250.9 fF | 221.4 fF | 29.5 fF | 30 fF |
+| node A (a) | 259.9 fF | 230.4 fF | 29.5 fF | 30 fF |
 | node B (b) | 41.3 fF | 32.1 fF | 9.2 fF | 20 fF |
 | mirror node (xstage1_m) | 96.1 fF | 81.1 fF | 15.0 fF | 30 fF |
 | diode side's cascode source (xstage1_cm) | 71.7 fF | 58.1 fF | 13.6 fF | 20 fF |
 | output side's cascode source (xstage1_cb) | 69.1 fF | 55.2 fF | 13.9 fF | 20 fF |
 
-The devices' share of node A includes about 90 fF between the MIM plates. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
+The devices' share of node A includes about 95 fF between the MIM plates. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
 
 ## Model
 
@@ -108,28 +109,28 @@ The command bench `model` (benches/model.py) takes every parameter from block be
 
 | Figure | Model | Transistors |
 |---|---|---|
-| settling, rising edge | 75.3 ns | 73.1 ns |
-| settling, falling edge | 90.0 ns | 82.8 ns |
-| settle_error_pct (row model_agreement) | 8.8% | |
-| slew, rising and falling | 10.3 and 11.1 V/us | 10.3 and 11.3 V/us |
-| slew limit, rising: I_tail / (C_C + C_tail) | 10.1 V/us | |
-| slew limit, falling: I_out / (C_L + C_C) | 13.7 V/us | |
-| linear settling alone, rising and falling | 47.4 and 45.0 ns | |
-| UGB, 10 pF | 16.4 MHz (GBW by Eq. (6) 17.2 MHz) | 16.8 MHz |
-| phase margin, 10 pF | 77.0 deg (85.1 deg by Eq. (16)) | 74.3 deg |
-| gain margin, 10 pF | 14.6 dB | 15.0 dB |
-| omega'n / 2 pi, 10 and 20 pF | 146 and 109 MHz by Eq. (12), 104 and 77 MHz as the model's -180 degree point | 90.1 and 65.6 MHz |
-| xi', 10 and 20 pF | 0.36 and 0.48 by Eq. (12) | 0.59 and 0.80 |
-| xi, 10 and 20 pF | 0.40 and 0.51 by Eq. (14) | 0.64 and 0.84 |
+| settling, rising edge | 84.5 ns | 82.1 ns |
+| settling, falling edge | 90.9 ns | 84.1 ns |
+| settle_error_pct (row model_agreement) | 8.1% | |
+| slew, rising and falling | 9.7 and 10.9 V/us | 9.4 and 11.2 V/us |
+| slew limit, rising: I_tail / (C_C + C_tail) | 9.4 V/us | |
+| slew limit, falling: I_out / (C_L + C_C) | 13.5 V/us | |
+| linear settling alone, rising and falling | 56.3 and 53.7 ns | |
+| UGB, 10 pF | 15.0 MHz (GBW by Eq. (6) 15.6 MHz) | 15.3 MHz |
+| phase margin, 10 pF | 78.8 deg (85.9 deg by Eq. (16)) | 76.4 deg |
+| gain margin, 10 pF | 15.0 dB | 15.5 dB |
+| omega'n / 2 pi, 10 and 20 pF | 145 and 108 MHz by Eq. (12), 107 and 80 MHz as the model's -180 degree point | 93.1 and 67.9 MHz |
+| xi', 10 and 20 pF | 0.33 and 0.44 by Eq. (12) | 0.51 and 0.71 |
+| xi, 10 and 20 pF | 0.37 and 0.47 by Eq. (14) | 0.57 and 0.74 |
 | open-loop DC gain, vin = 0.15 V | 81.0 dB (stage 1 57.3 dB, output stage 23.7 dB) | 80.8 dB |
 | node B's resistance, vin = 0.15 V | 3.22 MOhm (up 47.0, down 5.79, back through the mirror 8.56) | 3.25 MOhm |
 | input offset with no mismatch, vin = 0.4 V | 0.178 mV (V(B) - V(m) = 121 mV) | 0.179 mV |
-| input offset sigma | 1.54 mV (pair 0.96, sinks 0.82, mirror 0.89, M_B 0.11, mirror cascodes 0.02) | 1.69 mV over 40 seeds and 1.60 mV over 200, at ss_cold |
-| output noise, 10 Hz to 100 MHz | 300 uV rms (estimate from .noise) | |
+| input offset sigma | 1.54 mV (pair 0.96, sinks 0.82, mirror 0.89, M_B 0.11, mirror cascodes 0.02) | 1.60 mV over 40 seeds and 1.57 mV over 200, at ss_cold |
+| output noise, 10 Hz to 100 MHz | 287 uV rms (estimate from .noise) | |
 
-The transistors' node B resistance is read from node B's admittance in the model's block bench. Their xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole, the mirror and the cascode sources, which pull that point down, so Eq. (12) puts omega'n about 60% above the transistors' -180 degree point. The extended model's own -180 degree point lies 16 to 18% above the transistors', and its phase margin at 10 pF 2.7 degrees higher. The same bench at ss_cold and ff_hot, run once outside CI on this revision, gave settle_error_pct of 4.9% and 13.1% (`signoff sim signoff/nevbuf.toml model --corner ss_cold` and `--corner ff_hot`). At ff_hot the model's falling edge recovers from its undershoot more slowly than the transistors'.
+The transistors' node B resistance is read from node B's admittance in the model's block bench. Their xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole, the mirror and the cascode sources, which pull that point down, so Eq. (12) puts omega'n about 55 to 60% above the transistors' -180 degree point. The extended model's own -180 degree point lies 15 to 17% above the transistors', and its phase margin at 10 pF 2.3 degrees higher. The same bench at ss_cold and ff_hot, run once outside CI on this revision, gave settle_error_pct of 1.9% and 14.2% (`signoff sim signoff/nevbuf.toml model --corner ss_cold` and `--corner ff_hot`). At ff_hot the model's falling edge recovers from its undershoot more slowly than the transistors'.
 
-At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots while node B comes back from the cascode's triode region, and then settles as a small-signal step. The output sink's gate-drain capacitance kicks its gate line vbo on the falling edge, and the line takes part of the sink's current, so the falling edge slews at 11.3 V/us rather than the sink's own limit of 13.7 V/us. The degeneration resistors and the bias resistors make 6.5% of the output noise, so the poly resistors do make noise in .noise.
+At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots while node B comes back from the cascode's triode region, and then settles as a small-signal step. The output sink's gate-drain capacitance kicks its gate line vbo on the falling edge, and the line takes part of the sink's current, so the falling edge slews at 11.2 V/us rather than the sink's own limit of 13.5 V/us. The degeneration resistors and the bias resistors make 6.5% of the output noise, so the poly resistors do make noise in .noise.
 
 ## Sequencer
 

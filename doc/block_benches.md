@@ -11,7 +11,7 @@ The bench biases the whole analog macro as a unity-gain buffer and reads stage 1
 | g_mi (uS) | 199 | 269 | 228 |
 | g_mB, g_m + g_mb (uS) | 1137 | 1623 | 1356 |
 | g_mB / g_mi | 5.72 | 6.03 | 5.94 |
-| GBW (MHz) | 14.0 | 24.4 | 18.1 |
+| GBW (MHz) | 12.7 | 22.1 | 16.5 |
 | pair \|V_GS\| (V) | 0.713 | 0.349 | 0.537 |
 | tail margin (V) | 0.162 | 1.320 | 0.985 |
 | node A (V) | 0.214 | 0.355 | 0.283 |
@@ -31,12 +31,12 @@ The bench biases the whole analog macro as a unity-gain buffer and reads stage 1
 | node B looking up (MOhm) | 73.8 | 59.0 | 93.7 |
 | node B in all (MOhm) | 3.26 | 2.10 | 3.25 |
 | C_A (pF) | 0.63 | 0.53 | 0.57 |
-| node A pole (GBW) | 20.5 | 20.1 | 21.0 |
-| mirror pole (GBW) | 4.21 | 3.45 | 3.88 |
-| diode side's cascode source pole (GBW) | 36.3 | 31.8 | 34.5 |
-| output cascode source pole (GBW) | 35.8 | 30.7 | 33.7 |
+| node A pole (GBW) | 22.6 | 22.2 | 23.2 |
+| mirror pole (GBW) | 4.64 | 3.80 | 4.28 |
+| diode side's cascode source pole (GBW) | 40.0 | 35.1 | 38.0 |
+| output cascode source pole (GBW) | 39.4 | 33.9 | 37.1 |
 
-These figures come from `signoff sim signoff/nevbuf.toml stage1_op --corner CORNER --schematic` on the circuits of the README's results table. At ff_hot and vin = 0.15 V, where the budget is set, node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB / g_mi is 6.03, the node A pole lies at 20.1 GBW, the mirror pole at 3.45 GBW and the cascode sources above 30 GBW, so every budget of the plan holds there. At ss_cold g_mB / g_mi falls to 5.5 to 5.7 and the node A pole to 19.3 GBW at vin = 0.15 V, below the budgets that the plan sets at ff_hot, and the gain margin at ss_cold is still 11.6 dB (sign-off run, extracted). Node B in all is about half of the down side alone, because a change of node B's voltage moves M_B's current, and part of that current flows through the input pair's drain conductance to node A' and returns onto node B through the mirror. At ss_cold with vin = 0.65 V node B sits at 0.45 V, and the output cascode still has 0.82 V of margin, while vbpc at 0.137 V leaves its own sink 66 mV above V_DS,sat, in weak inversion where 4 kT/q is 80 mV. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.14 to 0.22 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance, so C_A is read at 100 MHz, close to the pole itself.
+These figures come from `signoff sim signoff/nevbuf.toml stage1_op --corner CORNER --schematic` on the circuits of the README's results table. At ff_hot and vin = 0.15 V, where the budget is set, node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB / g_mi is 6.03, the node A pole lies at 22.2 GBW, the mirror pole at 3.80 GBW and the cascode sources above 33 GBW, so every budget of the plan holds there. At ss_cold g_mB / g_mi falls to 5.5 to 5.7, below the ratio that the plan sets at ff_hot, while the node A pole stays above 21 GBW. C_C is 2.2 pF, raised from 2.0 pF after the crossing runs (see the design failure notes). Node B in all is about half of the down side alone, because a change of node B's voltage moves M_B's current, and part of that current flows through the input pair's drain conductance to node A' and returns onto node B through the mirror. At ss_cold with vin = 0.65 V node B sits at 0.45 V, and the output cascode still has 0.82 V of margin, while vbpc at 0.137 V leaves its own sink 66 mV above V_DS,sat, in weak inversion where 4 kT/q is 80 mV. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.14 to 0.22 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance, so C_A is read at 100 MHz, close to the pole itself.
 
 ## Power-down switches (pdsw)
 

@@ -125,3 +125,7 @@ The ramp of vbnc from bias_ok into 2% of its final level is 98 ns at ss_cold, 13
 ## Gain margin under 10 dB at two crossings
 
 With the cascoded mirror, M_B at L = 0.55 um and C_C at 2.0 pF, `make crossings` found a gain margin of 9.80 dB at ff with -40 C and 9.90 dB with ss transistors and low res and cap (20 pF, vin = 0.15 V, extracted core), where the old core had 11.7 and 11.0 dB. At the sign-off corners the worst was 11.5 dB. The mirror cascodes' source poles, the larger M_B on node A and the driver's longer channel on node B each pull the -180 degree point down a little. A 2 pF capacitor from vbpc to vdd brought only 0.15 to 0.3 dB, and it would hold the cascodes off for some 300 ns at enable, so it was dropped. C_C is now five 14.7 um units (2.2 pF), which gives 10.4 and 10.5 dB at those crossings and at least 11.9 dB at the sign-off corners (`signoff sim benches/crossings.toml loopgain --corner ff_hot --at temp=-40` and `--corner ss_cold_rc_low`, extracted), and lowers the ugb at ss_cold from 13.1 to 11.9 MHz. The ff -40 C case is kept as the own row gain_margin_ff_cold.
+
+## Operating point on an unstable equilibrium of the bias detector
+
+A schematic run of the offset bench at ss_cold (`signoff run --only spec` with stage 1, the compensation and the output stage as schematic cells) gave an offset sigma of 63 mV, because sample 21 returned -400 mV, with vout at vss. Its operating point had det at 0.63 V, the kick half on, bias_ok low and vbnc held at vss, so the amplifier had no cascode current. A transient from that operating point, with or without a small current pulse into det, and a transient from en rising, both reached the on state within a microsecond, so the point is an unstable equilibrium that the DC solver found, not a state that the circuit keeps. The operating-point benches (settle, offset, loopgain, psrr, stage1_op and the model bench's own decks) now set `.nodeset v(xdut.xbias.det)=0`, which steers the solver to the bias's on state, and the same sample then gives -2.2 mV.
