@@ -56,7 +56,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - Extra extractions and the model's runs push CI past 30 minutes.
      - medium
      - Layout faults share one extraction, and faults aim at short benches.
-     - The CI wall time is recorded with each landing. With the model bench, the sequencer's benches and flow, and four planted faults, the whole of .ci/run on a clean clone took 19 min 31 s, of which `make test` took 1166 s (the macro's spec 525 s and its three faults 607 s), in the run that gave the figures of the results table in the README.
+     - The CI wall time is recorded with each landing. The landing that added the model bench, the sequencer's benches and flow, and four planted faults took 19 min 31 s for the whole of .ci/run on a clean clone.
    * - S1
      - While on with clk stopped, a fast supply step from 1.98 V to 1.62 V makes vbp lag vdd, and a brief dip of bias_ok resets the sequencer. The clamp then holds vout at vss for good, since the synchroniser needs clock edges that never come.
      - high
@@ -101,4 +101,4 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - The pin range and a configuration for each drawn leaf would take CI past 30 minutes.
      - medium
      - Each drawn leaf costs about half a minute, and the pin range's 40 seeds run in CI only while CI stays within 27 minutes.
-     - The clean-clone CI wall time is recorded with each landing. Range 1 is not built, so its share is not measured yet. WALLTIME
+     - The clean-clone CI wall time is recorded with each landing. Range 1 is not built, so its share is not measured yet.
