@@ -402,6 +402,18 @@ proc tail_source {} {
     via1 [expr {$x_vdd - 0.25}] $tap_y
 }
 
+# tie the listed end dummies of a PMOS row to the vdd ring below
+proc vdd_dummies {records ends cy w l} {
+    global at
+    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
+    foreach k $ends {
+        set dummy [lindex $records $k]
+        tie_dummy pfet_01v8 $dummy $cy $w $l
+        rect metal1 [expr {[stripe_x $dummy $l 0] - 0.115}] $ring_bottom \
+            [expr {[stripe_x $dummy $l 1] + 0.115}] [expr {$cy - $w / 2.0}]
+    }
+}
+
 # degenerated mirror, ABBA units of two fingers between vdd dummies, with its
 # drains on cm and cb, which run on to the cascodes' sources, and its gates on m;
 # returns the x of its first drain, the gate tie and the right end
@@ -417,15 +429,7 @@ proc mirror_pair {x0} {
     set bus_y(cb) [expr {$cy + 1.2}]
     set bus_y(sm) [expr {$cy - 1.2}]
     set bus_y(sb) [expr {$cy - 3.6}]
-    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
-
-    # dummies to the vdd ring below
-    foreach k {0 25} {
-        set dummy [lindex $records $k]
-        tie_dummy pfet_01v8 $dummy $cy $w $l
-        rect metal1 [expr {[stripe_x $dummy $l 0] - 0.115}] $ring_bottom \
-            [expr {[stripe_x $dummy $l 1] + 0.115}] [expr {$cy - 5.0}]
-    }
+    vdd_dummies $records {0 25} $cy $w $l
 
     # units with sources outside and the drain in the middle
     foreach side $pattern k [range 1 24] {
@@ -475,15 +479,7 @@ proc mirror_cascodes {mirror} {
     set bus_y(cb) [expr {$cy + 1.2}]
     set bus_y(m) [expr {$cy - 1.2}]
     set bus_y(b) [expr {$cy - 3.6}]
-    set ring_bottom [expr {[lindex $at(vdd_ring) 1] + 0.4}]
-
-    # dummies to the vdd ring below
-    foreach k {0 9} {
-        set dummy [lindex $records $k]
-        tie_dummy pfet_01v8 $dummy $cy $w $l
-        rect metal1 [expr {[stripe_x $dummy $l 0] - 0.115}] $ring_bottom \
-            [expr {[stripe_x $dummy $l 1] + 0.115}] [expr {$cy - $w / 2.0}]
-    }
+    vdd_dummies $records {0 9} $cy $w $l
 
     foreach side $pattern k [range 1 8] {
         set unit [lindex $records $k]

@@ -128,6 +128,6 @@ While the clamp is on, vout stays within 1.1 mV (ss_cold) to 4.8 mV (ff_hot) of 
 - Load: 2 to 20 pF on vout. The phase margin is lowest with 20 pF at ff_hot (68.5 degrees) and the gain margin with 20 pF at ss_cold (11.9 dB), both at vin = 0.15 V (sign-off run, extracted). At the crossing of ff with -40 C the gain margin falls to 10.4 dB (own row gain_margin_ff_cold).
 - Source impedance: up to 2 kOhm at vin. Every figure was taken through 2 kOhm.
 - Input range: 0.15 to 0.65 V. At vin = 0.65 V and ss_cold the input pair's tail has the least headroom, and at vin = 0.15 V and ff_hot the node A window and the output sink have the least.
-- Count: 1 to 15, or 0 for 16. The whole macro is run at count = 1, 4 and 0, the sequencer's cell netlist alone at count = 1, 4 and 16, and its RTL at every count. With count = 0, ready comes 24 cycles (1.5 us) after bias_ok, and the wake time is 1.565 us at ss_cold against the 2 us limit.
-- Wake-up with count = 1: the release can come as early as 125 ns after bias_ok, depending on the clock's phase, while the cascode gate line needs up to 157 ns (ff_hot) to come within 2% of its level. The amplifier then starts to settle on a bias line that is still moving. Ready follows 375 ns after the release, but such a clock phase is not run, since the wake row uses the bench's own clock phase.
+- Count: 1 to 15, or 0 for 16. The whole macro is run at count = 1, 4 and 0, the sequencer's cell netlist alone at count = 1, 4 and 16, and its RTL at every count. With count = 0, ready comes 24 cycles (1.5 us) after bias_ok, and the wake time is 1.565 us at ss_cold against the 2 us limit (sign-off run, extracted).
+- Wake-up with count = 1: the release can come as early as 125 ns after bias_ok, depending on the clock's phase, while the cascode gate line needs up to 157 ns (ff_hot, wake run of the sign-off, extracted) to come within 2% of its level. The amplifier then starts to settle on a bias line that is still moving. Ready follows 375 ns after the release, but such a clock phase is not run, since the wake row uses the bench's own clock phase.
 - The sequencer's transistor-level netlist in the wake, supply and droop benches is the synthesised one, without the clock-tree and hold buffers that the OpenROAD flow adds.
