@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from nevbuf import (
     MeasureError,
@@ -152,7 +152,7 @@ def test_reversed_probe_fails():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("two_crossings", "more than once"),
+    ("two_crossings", "ends above unity"),
     ("never_below", "never falls"),
     ("below_at_dc", "below 1 at the lowest"),
     ("unstable", "unstable"),
@@ -175,6 +175,130 @@ def test_loop_margins_reject(case, message):
     }[case]
     with pytest.raises(MeasureError, match=message):
         loop_margins(f, loop)
+
+
+# a pad, bond wire and board on the output
+
+PIN_SWEEP = np.logspace(1, 10, 1801)
+NOTCH, RESONANCE = (420e6, 16), (1.7e9, 12)
+PEAK_ABOVE = dict(a0=1e5, poles=(250e6, 2.5e9))
+PEAK_BELOW = dict(a0=1e5, poles=(150e6, 300e6, 2.5e9), zeros=(1e9,))
+
+
+def pin_loop(f, a0, poles, zeros=(), delay=0.0):
+    """T and its unwrapped phase in deg, with the board's series notch and the pad's peak."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    loop = a0 / (1 + s / (2 * np.pi * 1e3)) * np.exp(-s * delay)
+    phase = -np.arctan(f / 1e3) - 2 * np.pi * f * delay
+    for pole in poles:
+        loop = loop / (1 + s / (2 * np.pi * pole))
+        phase = phase - np.arctan(f / pole)
+    for zero in zeros:
+        loop = loop * (1 + s / (2 * np.pi * zero))
+        phase = phase + np.arctan(f / zero)
+    for (centre, q), sign in ((NOTCH, 1), (RESONANCE, -1)):
+        x = f / centre
+        loop = loop * (1 - x * x + 1j * x / q) ** sign
+        phase = phase + sign * np.arctan2(x / q, 1 - x * x)
+    return loop, np.degrees(phase)
+
+
+def pin_answer(**case):
+    """Unity crossings, phase crossings and peak of pin_loop, solved on the formula."""
+    def log_magnitude(f):
+        return math.log10(abs(pin_loop(f, **case)[0]))
+
+    def phase(f):
+        return float(pin_loop(f, **case)[1])
+
+    def distance(angle):
+        return min(abs(angle + 180 - 360 * k) for k in range(-3, 4))
+
+    # bracket on a dense grid, then solve
+    dense = np.logspace(0, 10, 200001)
+    loop, phases = pin_loop(dense, **case)
+    above = np.abs(loop) >= 1
+    unity = [brentq(log_magnitude, dense[i], dense[i + 1], xtol=1e-3, rtol=1e-14)
+             for i in np.nonzero(above[:-1] != above[1:])[0]]
+    turns = np.floor((phases + 180) / 360)
+    crossings = []
+    for i in np.nonzero(turns[:-1] != turns[1:])[0]:
+        if dense[i] > unity[0]:
+            level = -180 + 360 * max(turns[i], turns[i + 1])
+            crossings.append(brentq(lambda f: phase(f) - level, dense[i], dense[i + 1],
+                                    xtol=1e-3, rtol=1e-14))
+    best = minimize_scalar(lambda x: -log_magnitude(10 ** x), method="bounded",
+                           bounds=(math.log10(1.5e9), math.log10(1.9e9)),
+                           options={"xatol": 1e-10})
+    peak = 10 ** best.x
+    return {
+        "ugb": unity[0], "pm": 180 + phase(unity[0]),
+        "later": [(f, phase(f), distance(phase(f))) for f in unity[1:]],
+        "f180": crossings[0] if crossings else None,
+        "gm": [-20 * log_magnitude(f) for f in crossings],
+        "peak": (peak, 20 * log_magnitude(peak), phase(peak)),
+    }
+
+
+@pytest.mark.parametrize("delay", [0.0, 50e-12])
+def test_pin_peak_above_unity_gives_later_crossings(delay):
+    print(f"pin loop with a peak above unity, delay {delay * 1e12:.0f} ps")
+    case = dict(PEAK_ABOVE, delay=delay)
+    answer = pin_answer(**case)
+    margins = loop_margins(PIN_SWEEP, pin_loop(PIN_SWEEP, **case)[0])
+
+    # check the main crossing
+    assert margins.ugb == pytest.approx(answer["ugb"], rel=1e-4)
+    assert margins.pm_deg == pytest.approx(answer["pm"], abs=0.01)
+    assert 60 < margins.pm_deg < 70
+
+    # check an upward and a downward crossing around the peak, the second past -180 deg
+    # when delayed
+    assert len(answer["later"]) == 2 and margins.crossings == 3
+    (f_up, phase_up, _), (f_down, phase_down, _) = answer["later"]
+    assert -180 < phase_up < -60
+    assert f_up < answer["peak"][0] < f_down
+    assert (phase_down < -180) if delay else (-180 < phase_down < -150)
+    for (frequency, margin), (f_exact, _, margin_exact) in zip(margins.later, answer["later"]):
+        assert frequency == pytest.approx(f_exact, rel=3e-4)
+        assert margin == pytest.approx(margin_exact, abs=0.5)
+    assert margins.pm_least_deg == margins.later[1][1]
+    assert margins.pm_least_deg == pytest.approx(answer["later"][1][2], abs=0.5)
+
+    # check the peak between them
+    f_peak, db_peak, phase_peak = answer["peak"]
+    assert 0.5 < db_peak < 3
+    assert margins.peak[0] == pytest.approx(f_peak, rel=5e-4)
+    assert margins.peak[1] == pytest.approx(db_peak, abs=0.01)
+    assert margins.peak[2] == pytest.approx(phase_peak, abs=0.3)
+
+    # check the gain margin past the peak
+    assert margins.gm_at_f180
+    assert margins.f180 == pytest.approx(answer["f180"], rel=1e-3)
+    assert margins.gm_db == pytest.approx(min(answer["gm"]), abs=0.1)
+
+
+def test_pin_peak_below_unity_and_gain_margin_past_the_notch():
+    print("pin loop with a peak below unity and three phase crossings")
+    answer = pin_answer(**PEAK_BELOW)
+    margins = loop_margins(PIN_SWEEP, pin_loop(PIN_SWEEP, **PEAK_BELOW)[0])
+    assert answer["later"] == [] and margins.later == () and margins.crossings == 1
+    assert margins.ugb == pytest.approx(answer["ugb"], rel=1e-4)
+    assert margins.pm_deg == pytest.approx(answer["pm"], abs=0.01)
+    assert margins.pm_least_deg == margins.pm_deg
+
+    f_peak, db_peak, phase_peak = answer["peak"]
+    assert -15 < db_peak < -5
+    assert margins.peak[0] == pytest.approx(f_peak, rel=5e-4)
+    assert margins.peak[1] == pytest.approx(db_peak, abs=0.01)
+    assert margins.peak[2] == pytest.approx(phase_peak, abs=0.3)
+
+    # expect the phase down before the notch, up through it and down past the peak, and take
+    # the least margin at the last
+    assert len(answer["gm"]) == 3 and min(answer["gm"]) < answer["gm"][0] - 3
+    assert margins.f180 == pytest.approx(answer["f180"], rel=1e-3)
+    assert margins.gm_db == pytest.approx(min(answer["gm"]), abs=0.1)
 
 
 # real ngspice loop
@@ -244,6 +368,69 @@ def test_loopgain_script_without_phase_crossing_gives_margins_only(tmp_path):
     assert "wn_eff_mhz" not in figures and "xi" not in figures and "xi_eff" not in figures
     assert figures["pm_deg"] == pytest.approx(loop_margins(FREQUENCY, loop).pm_deg, abs=1e-4)
     assert "does not reach -180" in result.stderr
+
+
+def write_probe_runs(folder, frequency, loop):
+    runs = probe_runs(frequency, loop, *impedances(frequency))
+    for name, run in zip(("loop_v.raw", "loop_i.raw"), runs):
+        write_raw(folder / name, {"frequency": frequency, "v(lx)": run[0], "v(ly)": run[1],
+                                  "i(vlg)": run[2]})
+    (folder / "run.log").write_text("gmb_us = 400\ncc_pf = 1.5\n")
+
+
+def test_loopgain_script_reports_the_pin_peak(tmp_path):
+    print("loopgain.py on a pin loop with a peak above unity")
+    case = dict(PEAK_ABOVE, delay=50e-12)
+    answer = pin_answer(**case)
+    write_probe_runs(tmp_path, PIN_SWEEP, pin_loop(PIN_SWEEP, **case)[0])
+    result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
+    assert result.returncode == 0, result.stderr
+    assert {"ugb_mhz", "gm_db", "dc_gain_db", "wn_eff_mhz", "xi_eff", "xi"} <= set(figures)
+
+    # expect the least margin at the downward crossing past the peak
+    least = min(margin for _, _, margin in answer["later"])
+    assert figures["pm_deg"] == pytest.approx(least, abs=0.5)
+    assert figures["pm_second_deg"] == figures["pm_deg"]
+    assert figures["pm_main_deg"] == pytest.approx(answer["pm"], abs=0.01)
+    assert figures["pm_main_deg"] > figures["pm_deg"] + 30
+    assert figures["crossings"] == 3
+    f_peak, db_peak, phase_peak = answer["peak"]
+    assert figures["peak_mhz"] == pytest.approx(f_peak * 1e-6, rel=5e-4)
+    assert figures["peak_db"] == pytest.approx(db_peak, abs=0.01)
+    assert figures["peak_deg"] == pytest.approx(phase_peak, abs=0.3)
+    assert "crosses 1 again" in result.stderr
+
+
+def test_loopgain_script_with_the_pin_peak_below_unity(tmp_path):
+    print("loopgain.py on a pin loop with a peak below unity")
+    answer = pin_answer(**PEAK_BELOW)
+    write_probe_runs(tmp_path, PIN_SWEEP, pin_loop(PIN_SWEEP, **PEAK_BELOW)[0])
+    result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_deg"] == figures["pm_main_deg"]
+    assert figures["pm_deg"] == pytest.approx(answer["pm"], abs=0.01)
+    assert "pm_second_deg" not in figures and "crossings" not in figures
+    assert figures["peak_db"] == pytest.approx(answer["peak"][1], abs=0.01)
+    assert figures["gm_db"] == pytest.approx(min(answer["gm"]), abs=0.1)
+    assert "crosses 1 again" not in result.stderr
+
+
+def test_loopgain_script_fails_on_a_bad_pin_run(tmp_path):
+    print("loopgain.py on a sweep that stops in the peak, a damaged run and a missing run")
+    stopped = PIN_SWEEP[PIN_SWEEP <= 1.7e9]
+    write_probe_runs(tmp_path, stopped, pin_loop(stopped, **PEAK_ABOVE)[0])
+    result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
+    assert result.returncode != 0 and not figures and "ends above unity" in result.stderr
+
+    write_probe_runs(tmp_path, PIN_SWEEP, pin_loop(PIN_SWEEP, **PEAK_ABOVE)[0])
+    data = (tmp_path / "loop_i.raw").read_bytes()
+    (tmp_path / "loop_i.raw").write_bytes(data[:len(data) // 2])
+    result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
+    assert result.returncode != 0 and not figures and "loop_i.raw" in result.stderr
+
+    (tmp_path / "loop_i.raw").unlink()
+    result, figures = run_post("loopgain.py", tmp_path, "--cload", "10p")
+    assert result.returncode != 0 and not figures and "loop_i.raw" in result.stderr
 
 
 # damping after Aminzadeh and Lotfi

@@ -48,14 +48,28 @@ def main() -> int:
         margins = loop_margins(f_v, loop)
         gmb_us = read_figure(folder / "run.log", "gmb_us")
         cc_pf = read_figure(folder / "run.log", "cc_pf")
-        if margins.f180 is None:
+        if not margins.gm_at_f180:
             note(SCRIPT, f"phase does not reach -180 deg below {f_v[-1]:.6g} Hz; gm_db is the "
                          "smallest -20 log10 |T| above the unity-gain frequency")
+        if margins.later:
+            places = ", ".join(f"{frequency * 1e-6:.4g} MHz ({margin:.1f} deg)"
+                               for frequency, margin in margins.later)
+            note(SCRIPT, f"|T| crosses 1 again above the unity-gain frequency at {places}; "
+                         "pm_deg is the least margin of every crossing")
 
         emit("ugb_mhz", margins.ugb * 1e-6)
-        emit("pm_deg", margins.pm_deg)
+        emit("pm_deg", margins.pm_least_deg)
+        emit("pm_main_deg", margins.pm_deg)
+        if margins.later:
+            emit("pm_second_deg", min(margin for _, margin in margins.later))
+            emit("crossings", margins.crossings)
         emit("gm_db", margins.gm_db)
         emit("dc_gain_db", margins.dc_gain_db)
+        if margins.peak is not None:
+            frequency, height, phase = margins.peak
+            emit("peak_db", height)
+            emit("peak_mhz", frequency * 1e-6)
+            emit("peak_deg", phase)
         if margins.f180 is None:
             note(SCRIPT, "no -180 deg crossing, so wn_eff_mhz, xi_eff and xi are not read "
                          "at this load")

@@ -287,13 +287,28 @@ def tian_loop_gain(v_lx_1, v_ly_1, i_probe_1, v_lx_2, v_ly_2, i_probe_2) -> np.n
 
 @dataclass(frozen=True)
 class LoopMargins:
-    """Figures of a loop gain; frequencies in Hz."""
+    """Figures of a loop gain; frequencies in Hz.
+
+    ``later`` holds (frequency, phase margin in deg) of every unity crossing
+    above ugb, and ``peak`` is (frequency, |T| in dB, phase in deg) of the
+    highest local maximum of |T| above ugb, or None.
+    """
     ugb: float
     pm_deg: float
     f180: float | None
     gm_db: float
     gm_at_f180: bool
     dc_gain_db: float
+    later: tuple[tuple[float, float], ...] = ()
+    peak: tuple[float, float, float] | None = None
+
+    @property
+    def crossings(self) -> int:
+        return 1 + len(self.later)
+
+    @property
+    def pm_least_deg(self) -> float:
+        return min([self.pm_deg, *(margin for _, margin in self.later)])
 
 
 def _log_interp(f_a, f_b, y_a, y_b, y):
@@ -301,14 +316,63 @@ def _log_interp(f_a, f_b, y_a, y_b, y):
     return 10 ** (math.log10(f_a) + share * (math.log10(f_b) - math.log10(f_a))), share
 
 
+def _wrapped_margin(phase: float) -> float:
+    """Distance of a phase from -180 deg modulo 360, in [0, 180]."""
+    return abs((phase + 360) % 360 - 180)
+
+
+def _phase_crossings(freqs, phases, logs):
+    """(frequency, log10 |T|, level, falling) where the phase passes -180 deg + k 360.
+
+    No segment moves more than 90 deg, so each passes at most one level.
+    """
+    hits = []
+    for j in range(len(freqs) - 1):
+        a, b = phases[j], phases[j + 1]
+        if b < a:
+            level = -180 + 360 * math.ceil((b + 180) / 360)
+            if not level < a:
+                continue
+        elif b > a:
+            level = -180 + 360 * math.floor((b + 180) / 360)
+            if not level > a:
+                continue
+        else:
+            continue
+        frequency, share = _log_interp(freqs[j], freqs[j + 1], a, b, level)
+        hits.append((frequency, logs[j] + share * (logs[j + 1] - logs[j]), level, b < a))
+    return hits
+
+
+def _vertex(x, y):
+    """Vertex (x, y) of the parabola through three points, or the middle point when flat."""
+    (x0, x1, x2), (y0, y1, y2) = x, y
+    left, right = (x1 - x0) * (y1 - y2), (x1 - x2) * (y1 - y0)
+    if left == right:
+        return x1, y1
+    at = x1 - 0.5 * ((x1 - x0) * left - (x1 - x2) * right) / (left - right)
+    height = (y0 * (at - x1) * (at - x2) / ((x0 - x1) * (x0 - x2))
+              + y1 * (at - x0) * (at - x2) / ((x1 - x0) * (x1 - x2))
+              + y2 * (at - x0) * (at - x1) / ((x2 - x0) * (x2 - x1)))
+    return at, height
+
+
 def loop_margins(f, loop) -> LoopMargins:
-    """Unity-gain frequency, phase and gain margin and DC gain of T(f).
+    """Unity-gain frequency, phase and gain margin, DC gain and peak of T(f).
 
     f is a logarithmic sweep. The phase is unwrapped from the lowest frequency,
-    ugb is interpolated log-log, and f180 is the first -180 deg crossing above
-    ugb. When the phase never reaches -180 deg above ugb, gm_db is the smallest
+    and ugb is the first fall of |T| through 1, interpolated log-log. Every
+    later crossing of 1, up or down, goes into ``later`` with its distance from
+    -180 deg modulo 360 as its margin. |T| must end below 1 at the top of the
+    sweep.
+
+    f180 is the first fall of the phase through -180 deg above ugb. gm_db is
+    the least -20 log10 |T| where the phase passes -180 deg + k 360 in either
+    direction above ugb. When the phase never does, gm_db is the smallest
     -20 log10 |T| at the local peaks of |T| above ugb and at the highest
-    frequency, and ``gm_at_f180`` is False.
+    frequency, and ``gm_at_f180`` is False. The peak is refined by a parabola
+    in dB over log f through the highest sampled local maximum and its two
+    neighbours.
     """
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -342,9 +406,11 @@ def loop_margins(f, loop) -> LoopMargins:
         raise MeasureError(f"loop gain: |T| is below 1 at the lowest frequency {f[0]:.6g} Hz")
     if len(down) == 0:
         raise MeasureError(f"loop gain: |T| never falls through 1 below {f[-1]:.6g} Hz")
-    if len(down) > 1 or len(up) > 0:
-        places = ", ".join(f"{f[k]:.4g} Hz" for k in sorted(np.concatenate((down, up))))
-        raise MeasureError(f"loop gain: |T| crosses 1 more than once (near {places})")
+    if magnitude[-1] >= 1:
+        raise MeasureError(
+            f"loop gain: |T| rises back through 1 near {f[int(up[-1])]:.4g} Hz and ends above "
+            f"unity ({20 * math.log10(magnitude[-1]):.2f} dB) at the sweep's top frequency "
+            f"{f[-1]:.6g} Hz, so its last crossing cannot be seen")
     k = int(down[0])
     log_mag = np.log10(magnitude)
     ugb, share = _log_interp(f[k], f[k + 1], log_mag[k], log_mag[k + 1], 0.0)
@@ -355,28 +421,42 @@ def loop_margins(f, loop) -> LoopMargins:
             f"loop gain: phase is {phase_ugb:.1f} deg at the unity-gain frequency {ugb:.6g} Hz, "
             "so the loop is unstable and no gain margin exists")
 
-    # phase crossing above ugb
+    # find the later unity crossings
+    later = []
+    for j in sorted(int(i) for i in np.concatenate((down[1:], up))):
+        crossing, share = _log_interp(f[j], f[j + 1], log_mag[j], log_mag[j + 1], 0.0)
+        margin = _wrapped_margin(phase[j] + share * (phase[j + 1] - phase[j]))
+        later.append((float(crossing), float(margin)))
+
+    # find the highest peak of |T| above ugb
+    peaks = [j for j in range(k + 2, len(f) - 1)
+             if log_mag[j] >= log_mag[j - 1] and log_mag[j] >= log_mag[j + 1]]
+    peak = None
+    if peaks:
+        j = max(peaks, key=lambda i: log_mag[i])
+        around = slice(j - 1, j + 2)
+        at, height = _vertex(np.log10(f[around]), 20 * log_mag[around])
+        peak = (float(10 ** at), float(height),
+                float(np.interp(at, np.log10(f[around]), phase[around])))
+
+    # take gm where the phase passes -180 deg modulo 360
     freqs = np.concatenate(([ugb], f[k + 1:]))
     phases = np.concatenate(([phase_ugb], phase[k + 1:]))
     logs = np.concatenate(([0.0], log_mag[k + 1:]))
-    below = np.nonzero((phases[:-1] > -180) & (phases[1:] <= -180))[0]
-    if len(below):
-        j = int(below[0])
-        f180, share = _log_interp(freqs[j], freqs[j + 1], phases[j], phases[j + 1], -180.0)
-        gm_db = -20 * (logs[j] + share * (logs[j + 1] - logs[j]))
+    hits = _phase_crossings(freqs, phases, logs)
+    f180 = next((frequency for frequency, _, level, falling in hits
+                 if level == -180 and falling), None)
+    if hits:
+        gm_db = min(-20 * log for _, log, _, _ in hits)
         at_f180 = True
     else:
         # Just above ugb the margin is close to 0 dB, so take it at the peaks of |T|
         # and at the end of the sweep.
-        f180 = None
-        tail = log_mag[k + 1:]
-        peaks = [j for j in range(1, len(tail) - 1)
-                 if tail[j] >= tail[j - 1] and tail[j] >= tail[j + 1]]
-        gm_db = float(-20 * max(tail[[*peaks, len(tail) - 1]]))
+        gm_db = float(-20 * max(log_mag[[*peaks, len(f) - 1]]))
         at_f180 = False
 
     return LoopMargins(float(ugb), float(pm), None if f180 is None else float(f180),
-                       float(gm_db), at_f180, float(20 * log_mag[0]))
+                       float(gm_db), at_f180, float(20 * log_mag[0]), tuple(later), peak)
 
 
 # damping after Aminzadeh and Lotfi, Section 2
