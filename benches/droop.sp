@@ -10,7 +10,7 @@ nevbuf supply steps while on, clock stopped after ready
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p
+.param vdd=1.8 cload=10p range=0
 
 * supply 1.98 V, down to 1.62 V at 4 us and back at 7 us, 5 ns edges
 vdd vdd 0 pwl(0 1.98 4u 1.98 4.005u 1.62 7u 1.62 7.005u 1.98)
@@ -31,7 +31,11 @@ rc3 count3 0 10k
 vsrc src 0 0.4
 rsrc src vin 2k
 
-xdut vdd 0 vin vout en clk count0 count1 count2 count3 ready nevbuf
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout en clk count0 count1 count2 count3 range ready nevbuf
 cload vout 0 {cload}
 cready ready 0 50f
 

@@ -8,7 +8,7 @@ nevbuf loop gain by double injection in the feedback wire
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p vin=0.4
+.param vdd=1.8 cload=10p vin=0.4 pin=0 range=0
 
 * supply, enabled and released
 vdd vdd 0 {vdd}
@@ -35,9 +35,18 @@ vhold hold 0 0
 choldb xdut.b 0 1e-18
 choldc xdut.vbnc 0 1e-18
 
-xdut vdd 0 vin lx ly en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
-cload ly 0 {cload}
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin lx ly en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cready ready 0 50f
+
+* load, or with pin = 1 the external pin: pad and ESD, bond wire and package, board
+cload ly 0 {pin > 0.5 ? 2p : cload}
+rpin ly pin_wire {pin > 0.5 ? 0.5 : 1e12}
+lpin pin_wire board 3n
+cboard board 0 48p
 
 * start from the bias's on state
 * The bias detector has an unstable equilibrium with bias_ok low, which the operating point
@@ -48,13 +57,15 @@ cready ready 0 50f
 op
 
 * voltage injection
-ac dec 40 10 2g
+* 200 points a decade, because the pin's pad resonance near 1.7 GHz turns the phase by
+* 90 degrees within 5%
+ac dec 200 10 2g
 write loop_v.raw v(lx) v(ly) i(vlg)
 
 * current injection
 alter @vlg[acmag] = 0
 alter @ilg[acmag] = 1
-ac dec 40 10 2g
+ac dec 200 10 2g
 write loop_i.raw v(lx) v(ly) i(vlg)
 
 * g_mB and C_C from node A with vout, node B and the cascode gate held

@@ -8,7 +8,7 @@ nevbuf supply rejection at 100 kHz
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p
+.param vdd=1.8 cload=10p range=0
 
 * supply with a 1 V AC ripple, enabled and released
 vdd vdd 0 dc {vdd} ac 1
@@ -23,7 +23,11 @@ rseq vdd_seq 0 1meg
 vsrc src 0 0.4
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout vout en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
 * start from the bias's on state

@@ -8,7 +8,7 @@ nevbuf settling, 0.15 V to 0.65 V and back into 10 pF
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p
+.param vdd=1.8 cload=10p pin=0 range=0
 
 * supply, enabled and released
 * The run starts from the operating point of the on state, because the start-up is the
@@ -26,9 +26,18 @@ crst rst_n 0 5f
 vsrc src 0 pwl(0 0.15 0.2u 0.15 0.202u 0.65 1.2u 0.65 1.202u 0.15)
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
-cload vout 0 {cload}
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout vout en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cready ready 0 50f
+
+* load, or with pin = 1 the external pin: pad and ESD, bond wire and package, board
+cload vout 0 {pin > 0.5 ? 2p : cload}
+rpin vout pin_wire {pin > 0.5 ? 0.5 : 1e12}
+lpin pin_wire board 3n
+cboard board 0 48p
 
 .options reltol=1e-4
 

@@ -8,7 +8,7 @@ nevbuf bias start-up from enable and from a supply ramp
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p
+.param vdd=1.8 cload=10p range=0
 .param vstart={vdd} ten=0.5u elevel=0
 
 * enable step, then a supply ramp with enable high
@@ -24,7 +24,11 @@ crst rst_n 0 5f
 vsrc src 0 0.4
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout vout en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
 .options reltol=1e-4

@@ -10,7 +10,7 @@ nevbuf wake-up from enable to ready, count = 1, 4 and 0
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p bit0=1 bit2=0
+.param vdd=1.8 cload=10p bit0=1 bit2=0 range=0
 
 * supply and enable
 vdd vdd 0 {vdd}
@@ -33,7 +33,11 @@ rc3 count3 0 10k
 vsrc src 0 0.65
 rsrc src vin 2k
 
-xdut vdd 0 vin vout en clk count0 count1 count2 count3 ready nevbuf
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout en clk count0 count1 count2 count3 range ready nevbuf
 cload vout 0 {cload}
 cready ready 0 50f
 

@@ -1,8 +1,8 @@
 * nevbuf analog macro
 
-.subckt nevbuf_analog vdd vss vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw
-xbias vdd vss en vbp vbn vbnc vbpc vbo bias_ok nevbuf_bias
-xcore vdd vss vin fb vout vbp vbn vbnc vbpc vbo b nevbuf_core
+.subckt nevbuf_analog vdd vss vin fb vout en range ready vdd_seq rst_n unclamp_raw ready_raw
+xbias vdd vss en range vbp vbn vbnc vbpc vbo range_n bias_ok nevbuf_bias
+xcore vdd vss vin fb vout vbp vbn vbnc vbpc vbo b range range_n nevbuf_core
 xpdsw vdd vss en bias_ok vbn vout b vdd_seq rst_n unclamp_raw ready_raw ready nevbuf_pdsw
 
 * estimated wire loads between the blocks
@@ -18,4 +18,6 @@ cwvbnc vbnc vss 10f
 cwvbpc vbpc vss 10f
 cwvbo vbo vss 10f
 cwok bias_ok vss 10f
+cwrange range vss 20f
+cwrange_n range_n vss 10f
 .ends nevbuf_analog

@@ -1,6 +1,6 @@
 * nevbuf constant-gm bias
 
-.subckt nevbuf_bias vdd vss en vbp vbn vbnc vbpc vbo bias_ok
+.subckt nevbuf_bias vdd vss en range vbp vbn vbnc vbpc vbo range_n bias_ok
 
 * enable inverter
 * L = 0.5 in every always-on gate; an L = 0.15 PMOS leaks 50 nA/um at ff_hot
@@ -51,6 +51,19 @@ xhold vbnc okb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xmp4 vbo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * one 20 um finger of the sink's thirty
 xmn4 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output sink gate unit of range 1
+* Two PMOS units into 4/3 of a sink finger give the forty fingers of the second segment the
+* density of the first, and keep the line as stiff against their gate load.
+xmp4r vbo_r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+xmp4r_sw vbo range_n vbo_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops under 10 mV at 9 uA
+xmn4r vbo vbo vbo_s vss sky130_fd_pr__nfet_01v8 w=26.67 l=0.5 ad=7.734 as=7.734 pd=53.92 ps=53.92
+xmn4r_sw vbo_s range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 9 uA, under 2% of the diode's current
+
+* range inverter
+* L = 0.5, as in every always-on gate; the range pin is static while enabled
+xrangep range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrangen range_n range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirror cascode gate, replica of one cascode finger below I R_p
 * two sink units, 9 uA; R_p leaves the mirror 0.1 V of margin at ss_cold and puts vbpc near

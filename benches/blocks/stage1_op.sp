@@ -8,7 +8,7 @@ nevbuf first-stage operating point at both ends of the input range
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p vinv=0.65
+.param vdd=1.8 cload=10p vinv=0.65 range=0
 
 * supply, enabled and released
 vdd vdd 0 {vdd}
@@ -37,7 +37,11 @@ choldm xdut.xcore.xstage1.m 0 1e-18
 choldc xdut.vbnc 0 1
 choldpc xdut.vbpc 0 1
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+* range pin, static
+vrange range_level 0 {range*vdd}
+rrange range_level range 1k
+
+xdut vdd 0 vin vout vout en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload}
 
 * start from the bias's on state
@@ -62,7 +66,8 @@ foreach vin_level 0.65 0.15
   let gmb = 1e6*(@m.xdut.xcore.xstage1.xmb.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xstage1.xmb.msky130_fd_pr__nfet_01v8[gmbs])
   let gdsb = @m.xdut.xcore.xstage1.xmb.msky130_fd_pr__nfet_01v8[gds]
   let ratio = gmb/gmi
-  let cc = 5*@c.xdut.xcore.xcomp.xcc1.c1[capacitance]
+  * C_C with the switched unit in range 1, where v(range) is vdd
+  let cc = 5*@c.xdut.xcore.xcomp.xcc1.c1[capacitance] + @c.xdut.xcore.xcomp.xccr.c1[capacitance]*v(range)/v(vdd)
   let gbw = 1e-6*(gmi*1e-6)/(2*pi*cc)
   let vgs_pair = v(xdut.xcore.xstage1.tail) - v(vin)
   let vsd_tail = v(vdd) - v(xdut.xcore.xstage1.tail)
@@ -104,6 +109,14 @@ foreach vin_level 0.65 0.15
   echo "vbpc_sink_margin_v_$tag = $&vbpc_sink_margin"
   echo "output_sink_margin_v_$tag = $&out_margin"
   echo "tail_ua_$tag = $&itail"
+
+  * switched unit's zero, from its switch's on-resistance; meaningful in range 1 only
+  let r_switch = 1/@m.xdut.xcore.xcomp.xccr_on.msky130_fd_pr__nfet_01v8[gds]
+  let unit_zero = 1e-6/(2*pi*r_switch*@c.xdut.xcore.xcomp.xccr.c1[capacitance])
+  let unit_zero_gbw = unit_zero/gbw
+  let r_switch_k = 1e-3*r_switch
+  echo "cc_switch_kohm_$tag = $&r_switch_k"
+  echo "cc_unit_zero_gbw_$tag = $&unit_zero_gbw"
 
   * node A pole g_mB / C_A, from the admittance at 100 MHz less C_C, node B held
   ac lin 1 100meg 100meg

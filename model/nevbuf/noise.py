@@ -89,7 +89,11 @@ crst rst_n 0 5f
 vsrc src 0 dc {vin:g} ac 1
 rsrc src vin {SOURCE_OHMS:g} noisy=0
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+* range pin at 0, the on-chip load
+vrange range_level 0 0
+rrange range_level range 1k noisy=0
+
+xdut vdd 0 vin vout vout en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
 cload vout 0 {cload:g}
 cready ready 0 50f
 
