@@ -392,3 +392,81 @@ def test_dc_figures_that_are_not_positive_fail():
     for name, value in (("gds_pair", 0.0), ("gml", -1e-3), ("r_degeneration", float("nan"))):
         with pytest.raises(MeasureError):
             replace(d, **{name: value})
+
+
+# external pin
+
+def test_pin_without_wire_is_its_whole_capacitance():
+    print("pin with no wire: Y_L is exactly s times 50 pF")
+    bare = model.PinLoad(r_wire=0.0, l_wire=0.0)
+    frequency = np.logspace(3, 9.3, 64)
+    expected = 2j * np.pi * frequency * 50e-12
+    assert np.allclose(bare.admittance(frequency), expected, rtol=1e-12, atol=0)
+    assert model.PIN.total == pytest.approx(50e-12, rel=1e-12)
+
+
+def test_pin_resonances():
+    print("pin: |Y_L| peaks at the wire's resonance and dips at the pad's")
+    pin = model.PIN
+    f_wire = pin.wire_resonance()
+    assert f_wire == pytest.approx(1 / (2 * math.pi * math.sqrt(3e-9 * 48e-12)), rel=1e-12)
+    assert f_wire == pytest.approx(419.4e6, rel=1e-3)
+
+    # the series branch is R alone at its resonance
+    at_wire = pin.admittance(f_wire)[0]
+    assert at_wire == pytest.approx(1 / 0.5 + 2j * math.pi * f_wire * 2e-12, rel=1e-9)
+
+    frequency = np.logspace(8, 10, 400001)
+    magnitude = np.abs(pin.admittance(frequency))
+    below = frequency < 1e9
+    assert frequency[below][np.argmax(magnitude[below])] == pytest.approx(f_wire, rel=1e-4)
+    assert magnitude[below].max() == pytest.approx(abs(at_wire), rel=1e-5)
+
+    # above it the wire resonates with the pad, and R (omega C_pad)^2 is left
+    f_pad = pin.pad_resonance()
+    assert f_pad == pytest.approx(
+        1 / (2 * math.pi * math.sqrt(3e-9 * 2e-12 * 48e-12 / 50e-12)), rel=1e-12)
+    above = frequency > 1e9
+    print(f"wire {f_wire * 1e-6:.1f} MHz, pad {f_pad * 1e-6:.1f} MHz, "
+          f"least |Y_L| {magnitude[above].min() * 1e3:.4g} mS")
+    assert frequency[above][np.argmin(magnitude[above])] == pytest.approx(f_pad, rel=1e-3)
+    assert magnitude[above].min() == pytest.approx(
+        0.5 * (2 * math.pi * f_pad * 2e-12) ** 2, rel=0.01)
+
+
+def test_pin_in_the_loop_gain():
+    print("loop gain with the pin: 50 pF lumped without the wire and below the resonances")
+    own = BUFFER.with_load(0.3e-12)
+    frequency = np.logspace(2, 9, 141)
+    lumped = model.loop_gain(model.with_pin(own, model.PIN), frequency)
+    bare = model.loop_gain(own, frequency, model.PinLoad(r_wire=0.0, l_wire=0.0))
+    assert np.allclose(bare, lumped, rtol=1e-9, atol=0)
+    wired = model.loop_gain(own, frequency, model.PIN)
+    low = frequency < 50e6
+    assert np.allclose(wired[low], lumped[low], rtol=0.01, atol=0)
+    assert not np.allclose(wired[~low], lumped[~low], rtol=0.1, atol=0)
+
+    # The pad's resonance leaves a second peak of |T| that the lumped load lacks.
+    found = model.margins(own, pin=model.PIN)
+    plain = model.margins(model.with_pin(own, model.PIN))
+    print(f"ugb {found.ugb * 1e-6:.2f} MHz, pm {found.pm_deg:.1f} deg, peak {found.peak}")
+    assert found.ugb == pytest.approx(plain.ugb, rel=0.005)
+    assert found.pm_deg == pytest.approx(plain.pm_deg, abs=0.5)
+    assert plain.peak is None
+    assert found.peak is not None
+    assert model.PIN.pad_resonance(own.cl + own.cc) < found.peak[0] < \
+        model.PIN.pad_resonance(own.cl)
+
+
+def test_pin_with_bad_figures_fails():
+    print("pin load with figures that are negative, zero or NaN, and frequencies at 0 Hz")
+    for name, value in (("c_pad", -2e-12), ("c_board", 0.0), ("l_wire", float("nan")),
+                        ("r_wire", -0.5)):
+        with pytest.raises(MeasureError, match=name):
+            model.PinLoad(**{name: value})
+    with pytest.raises(MeasureError, match="inductance"):
+        model.PinLoad(l_wire=0.0).wire_resonance()
+    with pytest.raises(MeasureError, match="frequencies"):
+        model.PIN.admittance(np.array([0.0, 1e6]))
+    with pytest.raises(MeasureError, match="frequencies"):
+        model.loop_gain(BUFFER, np.array([1e3, float("nan")]), model.PIN)

@@ -294,25 +294,98 @@ def poles_and_zeros(p: Parameters) -> tuple[np.ndarray, np.ndarray, float]:
     return zeros, poles, float(np.real(gain))
 
 
-def loop_gain(p: Parameters, frequency: np.ndarray) -> np.ndarray:
-    """Loop gain T(j 2 pi f) of the follower, broken at fb with vin at AC ground."""
+def loop_gain(p: Parameters, frequency: np.ndarray, pin: PinLoad | None = None) -> np.ndarray:
+    """Loop gain T(j 2 pi f) of the follower, broken at fb with vin at AC ground.
+
+    With a pin, p.cl is the output node's own capacitance and the pin's admittance is
+    added to it.
+    """
     frequency = np.asarray(frequency, dtype=float)
     e, j = _open(p)
     b = _feedback_input(p)
     coupling = _feedback_coupling(p)
+    load = np.zeros(len(frequency), dtype=complex) if pin is None else pin.admittance(frequency)
     values = np.empty(len(frequency), dtype=complex)
     for k, f in enumerate(frequency):
         s = 2j * math.pi * f
-        state = np.linalg.solve(s * e - j, b + s * coupling)
+        matrix = s * e - j
+        matrix[NODE_OUT, NODE_OUT] += load[k]
+        state = np.linalg.solve(matrix, b + s * coupling)
         values[k] = -state[NODE_OUT]
     return values
 
 
-def margins(p: Parameters, start: float = 1e3, stop: float = 2e9, per_decade: int = 200):
+def margins(p: Parameters, start: float = 1e3, stop: float = 2e9, per_decade: int = 200,
+            pin: PinLoad | None = None):
     """UGB, phase and gain margin of the extended model on a log sweep."""
     frequency = np.logspace(math.log10(start), math.log10(stop),
                             int(per_decade * math.log10(stop / start)) + 1)
-    return loop_margins(frequency, loop_gain(p, frequency))
+    return loop_margins(frequency, loop_gain(p, frequency, pin))
+
+
+# external pin
+
+@dataclass(frozen=True)
+class PinLoad:
+    """The external pin: pad and ESD at vout, then bond wire and package, then the board.
+
+    Y_L(s) = s C_pad + 1 / (R + s L + 1 / (s C_board)), SI units.
+    """
+    c_pad: float = 2e-12
+    r_wire: float = 0.5
+    l_wire: float = 3e-9
+    c_board: float = 48e-12
+
+    def __post_init__(self):
+        for name in ("c_pad", "c_board"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"pin load {name} = {value!r} is not a positive number")
+        for name in ("r_wire", "l_wire"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise MeasureError(f"pin load {name} = {value!r} is not a number of at least 0")
+
+    @property
+    def total(self) -> float:
+        """Capacitance that the pin presents well below its resonances, F."""
+        return self.c_pad + self.c_board
+
+    def admittance(self, frequency) -> np.ndarray:
+        """Y_L(j 2 pi f) in S, for frequencies above 0."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        if not np.all(np.isfinite(frequency) & (frequency > 0)):
+            raise MeasureError("pin load: frequencies must be finite and above 0")
+        s = 2j * math.pi * frequency
+        return s * self.c_pad + 1 / (self.r_wire + s * self.l_wire + 1 / (s * self.c_board))
+
+    def _inductance(self) -> float:
+        if self.l_wire == 0:
+            raise MeasureError("pin load: no resonance without the wire's inductance")
+        return self.l_wire
+
+    def wire_resonance(self) -> float:
+        """Series resonance of the wire with the board, Hz, where |Y_L| peaks."""
+        return 1 / (2 * math.pi * math.sqrt(self._inductance() * self.c_board))
+
+    def pad_resonance(self, c_node: float = 0.0) -> float:
+        """Parallel resonance of the wire with the pad and c_node, Hz, where |Y_L| dips."""
+        c_near = self.c_pad + c_node
+        return 1 / (2 * math.pi * math.sqrt(self._inductance() * c_near * self.c_board
+                                            / (c_near + self.c_board)))
+
+
+PIN = PinLoad()
+
+
+def with_pin(p: Parameters, pin: PinLoad) -> Parameters:
+    """Figures for the large step into the pin, its whole capacitance on the output.
+
+    p.cl is the output node's own capacitance. The wire's resonance with the board near
+    420 MHz, and its resonance with the pad and the output node near 1.7 GHz, lie far above
+    the loop's unity-gain frequency of 10 to 16 MHz, so the step sees the pin as its 50 pF.
+    """
+    return p.with_load(p.cl + pin.total)
 
 
 # slew and settling

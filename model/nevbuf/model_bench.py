@@ -28,6 +28,7 @@ LOW, HIGH = 0.15, 0.65
 OFFSET_VIN = 0.4
 CLOAD = 10e-12
 LOADS = (2e-12, 10e-12, 20e-12)
+XDUT = "vdd 0 vin {fb} {out} en range ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog"
 
 SOURCES = """* supply, enabled and released
 vdd vdd 0 {vdd}
@@ -49,6 +50,51 @@ cready ready 0 50f
 
 def progress(message: str) -> None:
     note("model", message)
+
+
+def run_levels(environment=os.environ) -> tuple[int, int]:
+    """(range, pin) of the run, as the sign-off command sets them for --at, 0 when unset."""
+    levels = []
+    for name in ("SIGNOFF_RANGE", "SIGNOFF_PIN"):
+        text = environment.get(name, "").strip()
+        if not text:
+            levels.append(0)
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{name} = {text!r} is not a number") from None
+        if value not in (0.0, 1.0):
+            raise MeasureError(f"{name} = {text!r} must be 0 or 1")
+        levels.append(int(value))
+    return levels[0], levels[1]
+
+
+def range_source(level: int) -> str:
+    return f"""* range pin, static
+vrange range_level 0 {{{level}*vdd}}
+rrange range_level range 1k
+"""
+
+
+def set_params(deck: str, values: dict[str, float]) -> str:
+    """The deck with each named .param set to its value, failing on a name it lacks."""
+    found = set()
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for k, word in enumerate(words[1:], start=1):
+                name = word.split("=", 1)[0].lower()
+                if "=" in word and name in values:
+                    words[k] = f"{name}={values[name]:g}"
+                    found.add(name)
+            line = " ".join(words)
+        lines.append(line)
+    missing = sorted(set(values) - found)
+    if missing:
+        raise MeasureError(f"the deck has no .param {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
 
 
 # devices of the core by role
@@ -147,11 +193,22 @@ ROLES = {
 }
 
 
-def roles(devices: list[Device]) -> dict[str, list[Device]]:
+# second output sink segment, switched onto vbo in range 1
+SEGMENT = "xoutput_go"
+
+
+def roles(devices: list[Device], range_level: int = 0) -> dict[str, list[Device]]:
     grouped = {role: [d for d in devices if test(d)] for role, test in ROLES.items()}
     empty = [role for role, members in grouped.items() if not members]
     if empty:
         raise MeasureError(f"no device of the core found for {', '.join(empty)}")
+
+    # add the second segment to the output sink in range 1
+    if range_level:
+        segment = [d for d in devices if d.kind == "nfet" and d.gate == SEGMENT]
+        if not segment:
+            raise MeasureError(f"range 1: no output sink segment with its gate on {SEGMENT}")
+        grouped["output_sink"] = grouped["output_sink"] + segment
     return grouped
 
 
@@ -184,9 +241,9 @@ def operating_point(grouped: dict[str, list[Device]], nodes: dict[str, str]) -> 
 
 
 def operating_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[str, str],
-                   vin: float) -> str:
+                   vin: float, range_level: int = 0) -> str:
     """Operating point of the follower alone, with the devices' figures."""
-    return f"""nevbuf model operating point, vin = {vin}
+    return f"""nevbuf model operating point, vin = {vin}, range = {range_level}
 {setup.includes()}
 .param vdd={setup.vdd}
 
@@ -195,7 +252,8 @@ def operating_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[s
 vsrc src 0 dc {vin}
 rsrc src vin 2k
 
-xdut vdd 0 vin vout vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+{range_source(range_level)}
+xdut {XDUT.format(fb="vout", out="vout")}
 cload vout 0 {CLOAD}
 
 .control
@@ -207,7 +265,7 @@ op
 
 
 def parameter_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[str, str],
-                   vin: float) -> str:
+                   vin: float, range_level: int = 0) -> str:
     """Operating point, device figures and the small-signal figures of the model."""
     a2, mirror, tail = nodes["a2"], nodes["m"], nodes["tail"]
     cm, cb = nodes["cm"], nodes["cb"]
@@ -215,7 +273,7 @@ def parameter_deck(setup: Setup, grouped: dict[str, list[Device]], nodes: dict[s
         f"ac lin 1 {point} {point}\n"
         f"let cout = imag(1/v(vout))/(2*pi*{point}) - $cc_value - {CLOAD}\n"
         f'echo "cout_{point}_f = $&cout"' for point in ("1meg", "30meg", "300meg"))
-    return f"""nevbuf model block bench, vin = {vin}
+    return f"""nevbuf model block bench, vin = {vin}, range = {range_level}
 {setup.includes()}
 .param vdd={setup.vdd}
 
@@ -251,7 +309,8 @@ vho ho 0 0
 chc xdut.vbnc 0 1e-18
 chpc xdut.vbpc 0 1e-18
 
-xdut vdd 0 vin fb vout en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+{range_source(range_level)}
+xdut {XDUT.format(fb="fb", out="vout")}
 cload vout 0 {CLOAD}
 
 .options reltol=1e-4
@@ -462,21 +521,36 @@ def read_parameters(log_path: Path, cload: float = CLOAD):
 
 # transistor runs: settling and loop gain
 
-def loop_deck(setup: Setup, vin: float) -> str:
+def load_tags(pin: int) -> dict[str, float | None]:
+    """Loads of the loop gain run by tag, None for the external pin in place of 10 pF."""
+    tags = {f"{load * 1e12:.0f}p": load for load in LOADS}
+    if pin:
+        tags = {("pin" if load == CLOAD else tag): (None if load == CLOAD else load)
+                for tag, load in tags.items()}
+    return tags
+
+
+def loop_deck(setup: Setup, vin: float, range_level: int = 0, pin: int = 0) -> str:
     runs = []
-    for load in LOADS:
-        tag = f"{load * 1e12:.0f}p"
-        runs.append(f"""alter cload = {load}
-alter @vlg[acmag] = 1
-alter @ilg[acmag] = 0
-ac dec 40 10 2g
-write loop_v_{tag}.raw v(lx) v(ly) i(vlg)
-alter @vlg[acmag] = 0
-alter @ilg[acmag] = 1
-ac dec 40 10 2g
-write loop_i_{tag}.raw v(lx) v(ly) i(vlg)""")
+    for tag, load in load_tags(pin).items():
+        lines = [f"alter cload = {model.PIN.c_pad if load is None else load}"]
+        if pin:
+            lines.append(f"alter rpin = {model.PIN.r_wire if load is None else 1e12:g}")
+        runs.append("\n".join(lines + [
+            "alter @vlg[acmag] = 1", "alter @ilg[acmag] = 0", "ac dec 200 10 2g",
+            f"write loop_v_{tag}.raw v(lx) v(ly) i(vlg)",
+            "alter @vlg[acmag] = 0", "alter @ilg[acmag] = 1", "ac dec 200 10 2g",
+            f"write loop_i_{tag}.raw v(lx) v(ly) i(vlg)"]))
     body = "\n\n".join(runs)
-    return f"""nevbuf model loop gain by double injection, vin = {vin}
+    wire = ""
+    if pin:
+        wire = f"""
+* external pin behind the pad, opened by rpin for the on-chip loads
+rpin ly pin_wire 1e12
+lpin pin_wire board {model.PIN.l_wire:g}
+cboard board 0 {model.PIN.c_board:g}
+"""
+    return f"""nevbuf model loop gain by double injection, vin = {vin}, range = {range_level}
 {setup.includes()}
 .param vdd={setup.vdd}
 
@@ -489,9 +563,10 @@ rsrc src vin 2k
 vlg lx ly dc 0 ac 1
 ilg 0 lx dc 0 ac 0
 
-xdut vdd 0 vin lx ly en ready vdd_seq rst_n unclamp_raw ready_raw nevbuf_analog
+{range_source(range_level)}
+xdut {XDUT.format(fb="lx", out="ly")}
 cload ly 0 {CLOAD}
-
+{wire}
 .options reltol=1e-4
 .control
 op
@@ -501,8 +576,7 @@ op
 """
 
 
-def measured_loop(folder: Path, load: float):
-    tag = f"{load * 1e12:.0f}p"
+def measured_loop(folder: Path, tag: str):
     vectors = ["frequency", "v(lx)", "v(ly)", "i(vlg)"]
     first = read_raw(folder / f"loop_v_{tag}.raw")
     second = read_raw(folder / f"loop_i_{tag}.raw")
@@ -555,8 +629,11 @@ def offset_groups(grouped, figures, dc: model.DcFigures) -> list[model.OffsetGro
 def main() -> int:
     try:
         setup = Setup.from_environment()
+        range_level, pin = run_levels()
+        load_text = "the external pin" if pin else f"{CLOAD * 1e12:.0f} pF"
+        progress(f"range = {range_level}, pin = {pin}: settling into {load_text}")
         devices = core_devices(setup.netlist)
-        grouped = roles(devices)
+        grouped = roles(devices, range_level)
         flat = all(d.path.count(".") == 2 for d in devices)
         nodes = NODES if flat else {key: name.replace("_", ".", 1) for key, name in NODES.items()}
         progress(", ".join(f"{role} {len(members)}" for role, members in grouped.items())
@@ -566,20 +643,23 @@ def main() -> int:
         parameters = {}
         for vin in (LOW, HIGH):
             tag = f"params_{int(round(vin * 100)):03d}"
-            run(parameter_deck(setup, grouped, nodes, vin), tag, setup.folder)
+            run(parameter_deck(setup, grouped, nodes, vin, range_level), tag, setup.folder)
             parameters[vin] = read_parameters(setup.folder / f"{tag}.log")
         high, _ = parameters[HIGH]
         low, _ = parameters[LOW]
         dc_low, _ = dc_figures(setup.folder / "params_015.log")
 
         # operating point at mid-range for the offset, and the offset bench's own deck
-        run(operating_deck(setup, grouped, nodes, OFFSET_VIN), "op_040", setup.folder)
+        run(operating_deck(setup, grouped, nodes, OFFSET_VIN, range_level), "op_040",
+            setup.folder)
         dc_mid, mid = dc_figures(setup.folder / "op_040.log")
-        run(bench_deck(setup, setup.root / "benches" / "offset.sp"), "offset", setup.folder)
+        deck = bench_deck(setup, setup.root / "benches" / "offset.sp")
+        run(set_params(deck, {"range": range_level}), "offset", setup.folder)
         offset_mv = read_figure(setup.folder / "offset.log", "offset_mv")
 
         # transistor settling
-        run(bench_deck(setup, setup.root / "benches" / "settle.sp"), "settle", setup.folder)
+        deck = bench_deck(setup, setup.root / "benches" / "settle.sp")
+        run(set_params(deck, {"range": range_level, "pin": pin}), "settle", setup.folder)
         raw = read_raw(setup.folder / "settle.raw")
         t, vout = raw.vector("time"), raw.vector("v(vout)")
         rise = settling(t, vout, RISE_AT, FALL_AT, direction="rise", what="v(vout) rising")
@@ -589,28 +669,41 @@ def main() -> int:
         slew_fall = slew_rate(t, vout, FALL_AT, END, fall.initial, fall.final)
 
         # model settling, each edge with the figures of its final level
+        step_high, step_low = high, low
+        if pin:
+            step_high = model.with_pin(high.with_load(high.cl - CLOAD), model.PIN)
+            step_low = model.with_pin(low.with_load(low.cl - CLOAD), model.PIN)
         step = HIGH - LOW
         span = FALL_AT - RISE_AT
-        t_rise, v_rise = model.large_step(high, step, 0.0, EDGE, span)
-        t_fall, v_fall = model.large_step(low, -step, 0.0, EDGE, span)
+        t_rise, v_rise = model.large_step(step_high, step, 0.0, EDGE, span)
+        t_fall, v_fall = model.large_step(step_low, -step, 0.0, EDGE, span)
         model_rise = model.settling_time(t_rise, v_rise, step, 0.0)
         model_fall = model.settling_time(t_fall, v_fall, -step, 0.0)
-        t_lin, v_lin = model.linear_step(high, step, 0.0, EDGE, span)
+        t_lin, v_lin = model.linear_step(step_high, step, 0.0, EDGE, span)
         linear_rise = model.settling_time(t_lin, v_lin, step, 0.0)
-        t_lin, v_lin = model.linear_step(low, -step, 0.0, EDGE, span)
+        t_lin, v_lin = model.linear_step(step_low, -step, 0.0, EDGE, span)
         linear_fall = model.settling_time(t_lin, v_lin, -step, 0.0)
         model_slew_rise = slew_rate(t_rise, v_rise, 0.0, span, 0.0, model_rise.final)
         model_slew_fall = slew_rate(t_fall, v_fall, 0.0, span, 0.0, model_fall.final)
-        limit_rise, _ = model.slew_rates(high)
-        _, limit_fall = model.slew_rates(low)
+        limit_rise, _ = model.slew_rates(step_high)
+        _, limit_fall = model.slew_rates(step_low)
 
-        # transistor loop gain, 2, 10 and 20 pF at the bottom of the range
-        run(loop_deck(setup, LOW), "loop", setup.folder)
-        measured = {load: measured_loop(setup.folder, load) for load in LOADS}
+        # transistor loop gain at the bottom of the range, the pin in place of 10 pF
+        loads = load_tags(pin)
+        run(loop_deck(setup, LOW, range_level, pin), "loop", setup.folder)
+        measured = {tag: measured_loop(setup.folder, tag) for tag in loads}
 
-        # noise
-        noise = run_noise(setup)
-    except (MeasureError, RawFileError, SimulationError, NoiseError, OSError) as error:
+        # model loop gain beside it
+        own = low.with_load(low.cl - CLOAD)
+        extended, lumped = {}, {}
+        for tag, load in loads.items():
+            if load is None:
+                lumped[tag] = model.with_pin(own, model.PIN)
+                extended[tag] = model.margins(own, pin=model.PIN)
+            else:
+                lumped[tag] = own.with_load(own.cl + load)
+                extended[tag] = model.margins(lumped[tag])
+    except (MeasureError, RawFileError, SimulationError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr, flush=True)
         return 1
 
@@ -630,6 +723,8 @@ def main() -> int:
     emit("gmb_us_015", low.gmb * 1e6)
 
     # settling, model beside transistors
+    if pin:
+        progress("settling into the external pin; the model takes its 50 pF lumped")
     model_settle = max(model_rise.settle_time, model_fall.settle_time)
     settle = max(rise.settle_time, fall.settle_time)
     emit("model_rise_ns", model_rise.settle_time * 1e9)
@@ -649,26 +744,36 @@ def main() -> int:
     emit("settle_error_pct", abs(model_settle - settle) / settle * 100)
 
     # damping and margins, Eqs. (12) to (16) beside the loop gain run
-    for load in LOADS:
-        tag = f"{load * 1e12:.0f}p"
-        p = low.with_load(load + (low.cl - CLOAD))
+    for tag in loads:
+        p = lumped[tag]
         xi_eff, omega_eff = model.effective_damping(p)
-        extended = model.margins(p)
-        run_margins = measured[load]
         emit(f"xi_eff_eq12_{tag}", xi_eff)
         emit(f"xi_eq14_{tag}", xi_eff / math.sqrt(p.cl / (p.cc + p.cl)))
         emit(f"wn_eff_eq12_mhz_{tag}", omega_eff / (2 * math.pi) * 1e-6)
         emit(f"pm_eq16_deg_{tag}", model.phase_margin_eq16(p))
         emit(f"gbw_eq6_mhz_{tag}", model.gbw(p) / (2 * math.pi) * 1e-6)
-        emit(f"model_ugb_mhz_{tag}", extended.ugb * 1e-6)
-        emit(f"model_pm_deg_{tag}", extended.pm_deg)
-        emit(f"model_gm_db_{tag}", extended.gm_db)
-        if extended.f180 is not None:
-            emit(f"model_wn_eff_mhz_{tag}", extended.f180 * 1e-6)
-            emit(f"model_xi_eff_{tag}", p.gmb / (2 * p.cc * 2 * math.pi * extended.f180))
-        emit(f"ugb_mhz_{tag}", run_margins.ugb * 1e-6)
-        emit(f"pm_deg_{tag}", run_margins.pm_deg)
-        emit(f"gm_db_{tag}", run_margins.gm_db)
+        for prefix, margins in (("model_", extended[tag]), ("", measured[tag])):
+            emit(f"{prefix}ugb_mhz_{tag}", margins.ugb * 1e-6)
+            emit(f"{prefix}pm_deg_{tag}", margins.pm_least_deg)
+            emit(f"{prefix}gm_db_{tag}", margins.gm_db)
+            if margins.later:
+                emit(f"{prefix}pm_main_deg_{tag}", margins.pm_deg)
+                emit(f"{prefix}pm_second_deg_{tag}", min(m for _, m in margins.later))
+                emit(f"{prefix}crossings_{tag}", margins.crossings)
+            if loads[tag] is not None:
+                continue
+            if margins.peak is None:
+                progress(f"{tag}, {prefix or 'run '}loop gain: |T| has no peak above the "
+                         "unity-gain frequency")
+                continue
+            frequency, height, phase = margins.peak
+            emit(f"{prefix}peak_db_{tag}", height)
+            emit(f"{prefix}peak_mhz_{tag}", frequency * 1e-6)
+            emit(f"{prefix}peak_deg_{tag}", phase)
+        if extended[tag].f180 is not None:
+            emit(f"model_wn_eff_mhz_{tag}", extended[tag].f180 * 1e-6)
+            emit(f"model_xi_eff_{tag}", p.gmb / (2 * p.cc * 2 * math.pi * extended[tag].f180))
+        run_margins = measured[tag]
         if run_margins.f180 is not None:
             measured_xi = low.gmb / (2 * low.cc * 2 * math.pi * run_margins.f180)
             emit(f"wn_eff_mhz_{tag}", run_margins.f180 * 1e-6)
@@ -689,7 +794,7 @@ def main() -> int:
     emit("dc_gain_stage2_model_db", 20 * math.log10(gain.stage2))
     emit("dc_gain_model_db", 20 * math.log10(gain.gain))
     emit("dc_gain_eq3_db", 20 * math.log10(model.dc_gain(low)))
-    emit("dc_gain_db", measured[CLOAD].dc_gain_db)
+    emit("dc_gain_db", measured["pin" if pin else "10p"].dc_gain_db)
 
     # systematic offset at mid-range, model terms beside the offset bench's deck
     b_over_m = mid["v_b_v"] - mid["v_m_v"]
@@ -707,6 +812,14 @@ def main() -> int:
     emit("model_offset_mv", model.offset_sigma(groups) * 1e3)
 
     # noise, an estimate from .noise
+    if range_level or pin:
+        progress("the noise deck holds range at 0 and drives 10 pF, so the noise figures are "
+                 "those of range 0")
+    try:
+        noise = run_noise(setup)
+    except (NoiseError, RawFileError, SimulationError, OSError) as error:
+        print(f"model: error: noise: {error}", file=sys.stderr, flush=True)
+        return 1
     low_edge, high_edge = noise.band
     emit("noise_uv_rms", noise.rms * 1e6)
     emit("noise_band_low_hz", low_edge)
