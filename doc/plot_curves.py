@@ -30,6 +30,7 @@ from nevbuf import (  # noqa: E402
     MeasureError,
     RawFileError,
     crossing_time,
+    loop_margins,
     read_figure,
     read_raw,
     settling,
@@ -41,7 +42,13 @@ CONFIG = "signoff/nevbuf.toml"
 DOC = ROOT / "doc"
 LOADS = ["2p", "10p", "20p"]
 LOOP_VIN = "0.15"
+PIN_LOOP_CASES = [
+    ("range 1, 50 pF pin", {"range": "1", "pin": "1", "cload": "50p"}),
+    ("range 1, 20 pF", {"range": "1", "cload": "20p"}),
+    ("range 0, 50 pF pin", {"range": "0", "pin": "1", "cload": "50p"}),
+]
 SETTLE_CORNERS = ["tt", "ss_cold"]
+SETTLE_PIN = {"range": "1", "pin": "1"}
 WAKE_COUNTS = {4: "wake_n4.raw", 1: "wake_n1.raw"}
 BIAS_OK = "v(xdut.xanalog.bias_ok)"
 UNCLAMP = "v(xdut.xanalog.xpdsw.unclamp)"
@@ -55,11 +62,18 @@ class PlotError(Exception):
     pass
 
 
+# Give each value as the row's at gives it, because signoff names a run's folder after that
+# text (range = 1 makes range_1, not range_1.0).
+def case_label(corner: str, conditions: dict) -> str:
+    return "_".join([corner, *(f"{name}_{value}" for name, value in sorted(conditions.items()))])
+
+
 @dataclass
 class Run:
     bench: str
     corner: str
     options: list = field(default_factory=list)
+    schematic: bool = False
 
     @property
     def folder(self) -> Path:
@@ -71,20 +85,40 @@ class Run:
 
     @property
     def command(self) -> list:
-        return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, *self.options]
+        return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, *self.options,
+                *["--schematic"] * self.schematic]
 
     @property
     def name(self) -> str:
         return shlex.join(self.command)
 
     def case(self, label: str) -> Path:
-        return self.folder / "spec" / self.bench / label
+        cases = self.folder / "spec" / self.bench
+        folder = cases / label
+        if not folder.is_dir():
+            found = sorted(path.name for path in cases.glob("*") if path.is_dir())
+            raise PlotError(f"the run of {self.name} has no folder {label} in "
+                            f"{cases.relative_to(ROOT)}; it has {', '.join(found) or 'none'}")
+        return folder
 
 
-LOOP_RUN = Run("loopgain", "tt", ["--at", f"cload={','.join(LOADS)}", "--at", f"vin={LOOP_VIN}"])
-# Leave the mismatch rows out, because --corner moves their 40 samples to the corner given.
-SETTLE_RUNS = [Run("settle", corner, ["--samples", "0"]) for corner in SETTLE_CORNERS]
-WAKE_RUN = Run("wake", "tt")
+@dataclass
+class Plan:
+    loop: Run
+    settles: list
+    wake: Run
+
+    @property
+    def runs(self) -> list:
+        return [self.loop, *self.settles, self.wake]
+
+
+def make_plan(schematic: bool) -> Plan:
+    # Set only vin, so the loop gain rows of both ranges run at tt and each load runs once.
+    loop = Run("loopgain", "tt", ["--at", f"vin={LOOP_VIN}"], schematic)
+    # Leave the mismatch rows out, because --corner moves their 40 samples to the corner given.
+    settles = [Run("settle", corner, ["--samples", "0"], schematic) for corner in SETTLE_CORNERS]
+    return Plan(loop, settles, Run("wake", "tt", schematic=schematic))
 
 
 # runs
@@ -122,6 +156,15 @@ def figure_of(run: Run, label: str, name: str) -> float:
     return read_figure(run.case(label) / "post.log", name)
 
 
+def has_figure(run: Run, label: str, name: str) -> bool:
+    log = run.case(label) / "post.log"
+    try:
+        lines = log.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise PlotError(f"{log}: cannot read ({error.strerror})") from None
+    return any(line.split("=")[0].strip().lower() == name for line in lines if "=" in line)
+
+
 def post_option(bench: str, option: str) -> float:
     with open(ROOT / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
@@ -154,59 +197,98 @@ def save(fig, path: Path, runs: list) -> None:
 
 # loop gain
 
-def plot_loopgain():
-    run = LOOP_RUN
+def draw_loopgain(run: Run, cases: list, path: Path, pads: bool):
     fig, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=SIZE,
                                            gridspec_kw={"height_ratios": [3, 2]})
-    for color, load in zip(COLORS, LOADS):
-        label = f"{run.corner}_cload_{load}_vin_{LOOP_VIN}"
+    lowest = -270
+    for color, (name, conditions) in zip(COLORS, cases):
+        label = case_label(run.corner, conditions | {"vin": LOOP_VIN})
         folder = run.case(label)
-        raws = [read_raw(folder / name) for name in ("loop_v.raw", "loop_i.raw")]
+        raws = [read_raw(folder / file) for file in ("loop_v.raw", "loop_i.raw")]
         frequency = raws[0].scale.real
-        loop = tian_loop_gain(*(raw.vector(name) for raw in raws
-                                for name in ("v(lx)", "v(ly)", "i(vlg)")))
+        loop = tian_loop_gain(*(raw.vector(vector) for raw in raws
+                                for vector in ("v(lx)", "v(ly)", "i(vlg)")))
         ugb = figure_of(run, label, "ugb_mhz")
-        margin = figure_of(run, label, "pm_deg")
-        load_pf = spice_number(load) * 1e12
-        print(f"{load_pf:g} pF: UGB {ugb:.3g} MHz, phase margin {margin:.1f} deg "
-              f"(from {run.name}, {label})")
+        margin = figure_of(run, label, "pm_main_deg")
+        text = f"{name}: UGB {ugb:.3g} MHz, PM {margin:.1f} deg"
+        report = f"{name}: UGB {ugb:.3g} MHz, phase margin {margin:.1f} deg"
 
         # draw and mark the unity-gain point
         gain_db = 20 * np.log10(np.abs(loop))
         degrees = np.degrees(np.unwrap(np.angle(loop)))
-        text = f"{load_pf:g} pF: UGB {ugb:.3g} MHz, PM {margin:.1f} deg"
-        magnitude.semilogx(frequency, gain_db, color=color, label=text)
+        if pads:
+            lowest = min(lowest, 90 * np.floor(degrees.min() / 90))
+        line, = magnitude.semilogx(frequency, gain_db, color=color)
         phase.semilogx(frequency, degrees, color=color)
         magnitude.plot(ugb * 1e6, 0, "o", color=color, markersize=4)
         phase.plot(ugb * 1e6, margin - 180, "o", color=color, markersize=4)
         phase.vlines(ugb * 1e6, -180, margin - 180, color=color, linewidth=1.5)
 
+        # mark the pad resonance
+        if pads and "pin" in conditions:
+            peak_db = figure_of(run, label, "peak_db")
+            peak_mhz = figure_of(run, label, "peak_mhz")
+            peak_deg = figure_of(run, label, "peak_deg")
+            text += f"\npeak {peak_db:.1f} dB at {peak_mhz * 1e-3:.2f} GHz"
+            report += f", peak {peak_db:.1f} dB at {peak_mhz * 1e-3:.2f} GHz ({peak_deg:.0f} deg)"
+            magnitude.plot(peak_mhz * 1e6, peak_db, "^", color=color, markersize=5)
+            phase.plot(peak_mhz * 1e6, peak_deg, "^", color=color, markersize=5)
+
+        # mark the later unity crossings
+        if has_figure(run, label, "pm_second_deg"):
+            second = figure_of(run, label, "pm_second_deg")
+            crossings = figure_of(run, label, "crossings")
+            later = loop_margins(frequency, loop).later
+            if len(later) + 1 != crossings:
+                raise PlotError(f"{folder.relative_to(ROOT)}: post.log gives {crossings:g} unity "
+                                f"crossings, and the loop gain drawn has {len(later) + 1}")
+            plural = "s" * (crossings > 2)
+            text += f", {crossings - 1:g} later crossing{plural}, PM {second:.1f} deg"
+            report += f", least phase margin of the later crossings {second:.1f} deg"
+            for place, _ in later:
+                magnitude.plot(place, 0, "s", color=color, markersize=4, fillstyle="none")
+                phase.plot(place, np.interp(np.log10(place), np.log10(frequency), degrees), "s",
+                           color=color, markersize=4, fillstyle="none")
+
+        line.set_label(text)
+        print(f"{report} (from {run.name}, {label})")
+
     magnitude.axhline(0, color="0.5", linewidth=0.8)
     magnitude.set_ylabel("|T| (dB)")
     magnitude.set_ylim(-60, 80)
     magnitude.grid(True, which="major", color="0.85")
-    magnitude.legend(loc="lower left", fontsize=9)
+    magnitude.legend(loc="lower left", fontsize=8 if pads else 9)
     phase.axhline(-180, color="0.5", linewidth=0.8)
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    phase.set_ylim(-270, 0)
-    phase.set_yticks([-270, -180, -90, 0])
+    phase.set_ylim(lowest, 0)
+    phase.set_yticks(np.arange(lowest, 1, 90))
     phase.set_xlim(frequency[0], frequency[-1])
     phase.grid(True, which="major", color="0.85")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    return fig, DOC / "loopgain.png", [run]
+    return fig, path, [run]
+
+
+def plot_loopgain(plan: Plan):
+    cases = [(f"{spice_number(load) * 1e12:g} pF", {"cload": load}) for load in LOADS]
+    return draw_loopgain(plan.loop, cases, DOC / "loopgain.png", pads=False)
+
+
+def plot_loopgain_pin(plan: Plan):
+    return draw_loopgain(plan.loop, PIN_LOOP_CASES, DOC / "loopgain_pin.png", pads=True)
 
 
 # settling
 
-def plot_settle():
+def draw_settle(runs: list, conditions: dict, path: Path, title: str = ""):
     rise_at = post_option("settle", "--rise-at")
     fall_at = post_option("settle", "--fall-at")
     end = post_option("settle", "--end")
     fig, (waves, error) = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [1, 1]})
 
-    for color, run in zip(COLORS, SETTLE_RUNS):
-        raw = read_raw(run.case(run.corner) / "settle.raw")
+    for color, run in zip(COLORS, runs):
+        label = case_label(run.corner, conditions)
+        raw = read_raw(run.case(label) / "settle.raw")
         t = raw.scale
         vout = raw.vector("v(vout)")
         vin = raw.vector("v(vin)")
@@ -218,10 +300,9 @@ def plot_settle():
         for edge, style in (("rise", "-"), ("fall", "--")):
             start, stop, before = edges[edge]
             final = settling(t, vout, start, stop, t_before=before, direction=edge,
-                             what=f"{run.corner} v(vout) {edge}").final
-            settle_ns = figure_of(run, run.corner, f"{edge}_ns")
-            print(f"{run.corner} {edge}: settles to 0.1% in {settle_ns:.1f} ns "
-                  f"(from {run.name})")
+                             what=f"{label} v(vout) {edge}").final
+            settle_ns = figure_of(run, label, f"{edge}_ns")
+            print(f"{label} {edge}: settles to 0.1% in {settle_ns:.1f} ns (from {run.name})")
             inside = (t >= start) & (t <= stop)
             after_ns = (t[inside] - start) * 1e9
             error_mv = (vout[inside] - final) * 1e3
@@ -244,14 +325,25 @@ def plot_settle():
     error.set_ylabel("vout - final value (mV)")
     error.grid(True, color="0.85")
     error.legend(loc="upper right", fontsize=9)
+    if title:
+        fig.suptitle(title, fontsize=10)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    return fig, DOC / "settle.png", SETTLE_RUNS
+    return fig, path, runs
+
+
+def plot_settle(plan: Plan):
+    return draw_settle(plan.settles, {}, DOC / "settle.png")
+
+
+def plot_settle_pin(plan: Plan):
+    return draw_settle(plan.settles, SETTLE_PIN, DOC / "settle_pin.png",
+                       "range 1, 50 pF pin")
 
 
 # wake-up
 
-def plot_wake():
-    run = WAKE_RUN
+def plot_wake(plan: Plan):
+    run = plan.wake
     en_at = post_option("wake", "--en-at")
     wake_us = figure_of(run, run.corner, "wake_us")
     print(f"wake-up {wake_us:.3f} us, the latest of the counts that the deck runs (from {run.name})")
@@ -303,21 +395,25 @@ def main() -> int:
                         help="plot from the run folders of the last runs instead of simulating")
     parser.add_argument("-j", "--jobs", type=int, default=2,
                         help="cores for each signoff sim (default 2)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the core from its schematic, for trials; the datasheet's "
+                        "curves come from the extracted core")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     start = time.monotonic()
-    runs = [LOOP_RUN, *SETTLE_RUNS, WAKE_RUN]
+    plan = make_plan(args.schematic)
     try:
-        for run in runs:
+        for run in plan.runs:
             if args.no_sim:
                 check_folder(run)
             else:
                 simulate(run, args.jobs)
 
         # draw every plot before writing any, so a bad run leaves the old files
-        plots = [plot_loopgain(), plot_settle(), plot_wake()]
+        plots = [draw(plan) for draw in (plot_loopgain, plot_loopgain_pin, plot_settle,
+                                         plot_settle_pin, plot_wake)]
         for fig, path, plotted in plots:
             save(fig, path, plotted)
     except (PlotError, MeasureError, RawFileError, OSError) as error:
