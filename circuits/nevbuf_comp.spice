@@ -1,6 +1,6 @@
 * nevbuf compensation capacitor
 
-.subckt nevbuf_comp vout a range range_n
+.subckt nevbuf_comp vss vout a range range_n
 
 * C_C, five 0.44 pF MIM units with the bottom plate (c1) on vout
 * 2.2 pF puts GBW = g_mi / C_C near 16 MHz at tt and keeps the gain margin above 10 dB at the

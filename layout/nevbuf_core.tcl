@@ -250,6 +250,9 @@ array set at {
     tail_y 104.0
     output_x 4.0
     output_y 12.5
+    segment_y 50.5
+    segment_ring {0 38.4 39.5 62.1}
+    gate_switch {15.245 31.5}
     vbn_x 36.0
     a_x 77.0
     a2_x 91.26
@@ -260,6 +263,10 @@ array set at {
     vout_y 1.5
     cap_x 136.5
     cap_rows {9.35 25.65 41.95 58.25 74.55}
+    ccr_switch {129.8 83.55}
+    ccr_unit {135.15 91.7}
+    range_rail {2.2 121.6 74.4}
+    range_n_rail {3.0 122.4 73.6}
 }
 
 # input pair, common centroid over four quarters (A B over B A) with a tail
@@ -348,7 +355,7 @@ proc input_pair {} {
     # cascodes and C_C
     lassign $drain_at(0) a_top a2_top
     via3 $a_end(0) $a_top
-    hwire metal4 $a_end(0) [expr {$at(cap_x) - 6.4}] $a_top 0.4
+    hwire metal4 $a_end(0) [expr {$at(cap_x) - 6.4}] $a_top 0.3
 
     # tail to the ring and up to the tail source
     lassign $at(pair_ring) ring_x
@@ -738,11 +745,11 @@ proc output_sink {} {
     tap_stripes $record $l [range 2 30 2] $vout_y
     hwire metal2 $ring_x [stripe_x $record $l 32] $vss_y 0.4
     via1 $ring_x $vss_y
-    set x [expr {[stripe_x $record $l 32] + 1.5}]
-    hwire metal2 [stripe_x $record $l 2] $x $vout_y 0.4
-    via2 $x $vout_y
-    vwire metal3 $x $vout_y $at(vout_y) 0.6
-    hwire metal3 $x $at(vout_x) $at(vout_y) 0.6
+    set riser_x [expr {[stripe_x $record $l 32] + 1.5}]
+    hwire metal2 [stripe_x $record $l 2] $riser_x $vout_y 0.4
+    via2 $riser_x $vout_y
+    vwire metal3 $riser_x $vout_y $at(vout_y) 0.6
+    hwire metal3 $riser_x $at(vout_x) $at(vout_y) 0.6
     tie_end_finger nfet_01v8 $record $cy $w $l left
     tie_end_finger nfet_01v8 $record $cy $w $l right
     set gate_y [gate_bar nfet_01v8 $record $cy $w $l 1 30]
@@ -755,6 +762,92 @@ proc output_sink {} {
     set tap_y [expr {$cy + $w / 2.0 + 3.0}]
     tap_strips p [list [list [lindex $at(vss_ring) 0] [expr {$tap_y - 0.3}] \
         [expr {$at(vbn_x) - 1.0}] [expr {$tap_y + 0.3}]]]
+    return [list $riser_x $vout_y $x [expr {$gate_y + 1.2}] $tap_y]
+}
+
+# second sink segment above the first, in a p-tap ring of its own on top of the
+# vss band, vss dummies at its ends, its drains on the first one's vout riser
+proc output_segment {sink} {
+    global at
+    lassign $sink riser_x riser_y
+    set w 20.0
+    set l 0.5
+    set cy $at(segment_y)
+    set record [lindex [mos_row nfet_01v8 xsegment $at(output_x) $cy $w $l {42}] 0]
+    set vss_y [expr {$cy + 2.0}]
+    set vout_y [expr {$cy - 2.0}]
+    set ring_x [expr {[lindex $at(segment_ring) 0] + 0.3}]
+    tap_stripes $record $l [concat {0 1} [range 3 39 2] {41 42}] $vss_y
+    tap_stripes $record $l [range 2 40 2] $vout_y
+    hwire metal2 $ring_x [stripe_x $record $l 42] $vss_y 0.4
+    via1 $ring_x $vss_y
+    hwire metal2 [stripe_x $record $l 2] [stripe_x $record $l 40] $vout_y 0.4
+    tie_end_finger nfet_01v8 $record $cy $w $l left
+    tie_end_finger nfet_01v8 $record $cy $w $l right
+    gate_bar nfet_01v8 $record $cy $w $l 1 40
+
+    # vout down the first segment's riser, which passes over stripe 34
+    via2 [stripe_x $record $l 34] $vout_y
+    vwire metal3 $riser_x $riser_y $vout_y 0.6
+}
+
+# height of a switch's gate pad, below or above its channel
+proc pad_y {cy w side} {
+    set offset [expr {$w / 2.0 + [pad_offset nfet_01v8]}]
+    if {$side eq "below"} {
+        return [expr {$cy - $offset}]
+    }
+    return [expr {$cy + $offset}]
+}
+
+# on and off switches of a range node: the on switch joins the node on its left
+# stripe to the far node on its right one, the off switch ties the node to vss,
+# and each gate strap runs left on metal 2, from the pads on the given side, to
+# its rail's riser; returns the x of the node's via, of the far stripe and of
+# the off switch's tap
+proc range_switches {prefix cx cy side on_rail off_rail} {
+    set off_x [expr {$cx - 1.6}]
+    set node_x [expr {$cx - 0.8}]
+    set tap_x [expr {$off_x - 1.0}]
+    device nfet_01v8 ${prefix}_on $cx $cy w 2 l 0.15 nf 1
+    device nfet_01v8 ${prefix}_off $off_x $cy w 0.42 l 0.15 nf 1
+    rect metal1 [expr {$off_x + 0.105}] [expr {$cy - 0.115}] [expr {$cx - 0.105}] [expr {$cy + 0.115}]
+    via1 $node_x $cy
+    rect metal1 $tap_x [expr {$cy - 0.115}] [expr {$off_x - 0.105}] [expr {$cy + 0.115}]
+
+    # gate straps, and the other pads grown to metal 1's minimum area
+    foreach x [list $cx $off_x] w {2.0 0.42} rail [list $on_rail $off_rail] {
+        set y [pad_y $cy $w $side]
+        via1_bar $x $y
+        hwire metal2 $x $rail $y 0.3
+        via2 $rail $y
+        hwire metal1 [expr {$x - 0.12}] [expr {$x + 0.12}] [expr {2 * $cy - $y}] 0.26
+    }
+    return [list $node_x [expr {$cx + 0.22}] $tap_x]
+}
+
+# segment gate switches between the two segments, go up to the new one's
+# bottom gate bar and vbo from the first one's gate pin
+proc segment_gate {sink} {
+    global at
+    lassign $sink riser_x riser_y vbo_x vbo_y tap_y
+    lassign $at(gate_switch) cx cy
+    lassign [range_switches xgate $cx $cy below [lindex $at(range_rail) 0] [lindex $at(range_n_rail) 0]] \
+        node_x far_x tap_x
+
+    # vbo onto the on switch's source
+    set y [expr {$cy + 0.5}]
+    via1 $far_x $y
+    hwire metal2 $far_x $vbo_x $y 0.3
+    vwire metal2 $vbo_x $vbo_y $y 0.3
+
+    # go to the segment
+    set bar_y [expr {$at(segment_y) - 10.0 - [pad_offset nfet_01v8]}]
+    vwire metal2 $node_x $cy $bar_y 0.3
+    via1_bar $node_x $bar_y
+
+    # p-tap down to the strip above the first segment
+    tap_strips p [list [list [expr {$tap_x - 0.3}] $tap_y [expr {$tap_x + 0.3}] [expr {$cy + 0.3}]]]
 }
 
 # C_C column, bottom plates joined on metal 3 at their far edge, away from the
@@ -771,7 +864,59 @@ proc compensation_cap {} {
     foreach lower [lrange $centres 0 end-1] upper [lrange $centres 1 end] {
         rect metal3 [expr {$cx + 7.28}] [expr {$lower + 7.55}] [expr {$cx + 8.28}] [expr {$upper - 7.55}]
     }
-    vwire metal4 [expr {$cx - 6.4}] [lindex $centres 0] [lindex $centres end] 1.0
+    vwire metal4 [expr {$cx - 6.4}] [lindex $centres 0] [lindex $centres end] 0.5
+}
+
+# switched unit above C_C's column, its switches in the gap between the two
+proc switched_cap {} {
+    global at
+    lassign $at(ccr_switch) cx cy
+    lassign $at(ccr_unit) unit_x unit_y
+    set plate_top [expr {[lindex $at(cap_rows) end] + 7.15}]
+    lassign [range_switches xccr $cx $cy above [lindex $at(range_rail) 1] [lindex $at(range_n_rail) 1]] \
+        node_x far_x tap_x
+    device cap_mim_m3_1 xccr $unit_x $unit_y w 12 l 12
+
+    # Node A is taken from the on switch's drain straight down into the top
+    # unit's plate, so its stub is about 2.5 um of metal 4. The via's metal 3
+    # must stay 1.2 um off the plate's own.
+    via1 $far_x $cy
+    via2 $far_x $cy
+    via3 $far_x $cy
+    vwire metal4 $far_x $cy [expr {$plate_top - 0.5}] 0.3
+
+    # top plate on the switched node, its vias offset from node A's
+    set y [expr {$cy + 0.5}]
+    via1 $node_x $y
+    via2 $node_x $y
+    via3 $node_x $y
+    vwire metal4 $node_x $y [expr {$unit_y - 5.3}] 0.5
+
+    # bottom plate to the column's join
+    rect metal3 [expr {$unit_x + 5.93}] [expr {$plate_top - 0.1}] \
+        [expr {$at(cap_x) + 8.28}] [expr {$unit_y - 5.7}]
+
+    # p-tap up from the cascodes' ring
+    lassign $at(cascode_ring) x1 y1 x2 y2
+    tap_strips p [list [list [expr {$x2 - 0.6}] [expr {$y2 - 0.6}] $x2 [expr {$cy + 0.3}]] \
+        [list [expr {$x2 - 0.6}] [expr {$cy - 0.3}] [expr {$tap_x + 0.3}] [expr {$cy + 0.3}]]]
+}
+
+# range and range_n, a rail each above the pair's well with a riser at each
+# switch pair
+proc range_rails {} {
+    global at
+    set low [pad_y [lindex $at(gate_switch) 1] 2.0 below]
+    set high [pad_y [lindex $at(ccr_switch) 1] 2.0 above]
+    foreach net {range range_n} {
+        lassign $at(${net}_rail) left right y
+        hwire metal2 $left $right $y 0.4
+        via2 $left $y
+        via2 $right $y
+        vwire metal3 $left $low $y 0.4
+        vwire metal3 $right $y $high 0.4
+        pin $net metal2 50.0 $y
+    }
 }
 
 input_pair
@@ -779,8 +924,12 @@ tail_source
 output_driver [mirror_cascodes [mirror_pair [degeneration_resistors]]]
 folding_sinks
 cascodes
-output_sink
+set sink [output_sink]
+output_segment $sink
+segment_gate $sink
 compensation_cap
+switched_cap
+range_rails
 
 # wells and tap rings
 foreach ring {pair_ring vdd_ring} {
@@ -789,6 +938,7 @@ foreach ring {pair_ring vdd_ring} {
     tap_ring n $x1 $y1 $x2 $y2
 }
 tap_ring p {*}$at(vss_ring)
+tap_ring p {*}$at(segment_ring)
 tap_ring p {*}$at(cascode_ring)
 lassign $at(cascode_ring) x1 y1 x2
 set x [expr {min($x2, [lindex $at(vss_ring) 2]) - 0.3}]
