@@ -38,6 +38,28 @@ The bench biases the whole analog macro as a unity-gain buffer and reads stage 1
 
 These figures come from `signoff sim signoff/nevbuf.toml stage1_op --corner CORNER --schematic` on the circuits of the README's results table. At ff_hot and vin = 0.15 V, where the budget is set, node B sees 4.2 MOhm looking down and 59 MOhm looking up, g_mB / g_mi is 6.03, the node A pole lies at 22.2 GBW, the mirror pole at 3.80 GBW and the cascode sources above 33 GBW, so every budget of the plan holds there. At ss_cold g_mB / g_mi falls to 5.5 to 5.7, below the ratio that the plan sets at ff_hot, while the node A pole stays above 21 GBW. C_C is 2.2 pF, raised from 2.0 pF after the crossing runs (see the design failure notes). Node B in all is about half of the down side alone, because a change of node B's voltage moves M_B's current, and part of that current flows through the input pair's drain conductance to node A' and returns onto node B through the mirror. At ss_cold with vin = 0.65 V node B sits at 0.45 V, and the output cascode still has 0.82 V of margin, while vbpc at 0.137 V leaves its own sink 66 mV above V_DS,sat, in weak inversion where 4 kT/q is 80 mV. The sinks' intrinsic drain capacitance dominates C_A and grows steeply as their V_DS approaches V_DS,sat, which is why node A sits 0.14 to 0.22 V above the sinks' saturation. Below about 40 MHz the node's admittance is not that of a plain capacitance, so C_A is read at 100 MHz, close to the pole itself.
 
+## First stage in range 1
+
+In range 1 the second output sink segment doubles the driver's current and lowers node B, and the switched unit adds 0.3 pF to C_C. Stage 1's devices are unchanged, so g_mi and g_mB stay as in range 0 while GBW falls by the unit's share of C_C. The bench takes range as a parameter (`--at range=0,1`), and its switch figures read the unit's switch at its operating point, so they mean something in range 1 only. The figures come from `signoff sim signoff/nevbuf.toml stage1_op --corner CORNER --schematic --at range=0,1`.
+
+| Figure | ss_cold, vin = 0.65 V | ff_hot, vin = 0.15 V | tt, vin = 0.15 V |
+|---|---|---|---|
+| g_mB / g_mi | 5.71 | 6.03 | 5.94 |
+| GBW (MHz) | 11.2 | 19.5 | 14.5 |
+| node B (V) | 0.384 | 0.937 | 0.681 |
+| mirror node (V) | 0.372 | 0.873 | 0.635 |
+| M_B margin (V) | 0.122 | 0.496 | 0.332 |
+| node B looking down (MOhm) | 4.09 | 3.88 | 5.53 |
+| node B looking up (MOhm) | 56.8 | 84.8 | 122 |
+| node A pole (GBW) | 25.5 | 25.0 | 26.1 |
+| mirror pole (GBW) | 5.26 | 4.31 | 4.85 |
+| C_C switch on-resistance (kOhm) | 0.407 | 0.383 | 0.401 |
+| switched unit's zero (GBW) | 104.5 | 82.2 | 92.6 |
+
+The unit's zero, 1 / (2 pi R_on C_unit), lies 82 to 105 GBW out, so the switch adds no phase near the crossover. The larger driver current lowers node B by 69 mV at ss_cold and 106 mV at ff_hot, closer to the mirror node, which is why range 1 has less offset with no mismatch than range 0. At ss_cold with vin = 0.65 V, M_B keeps 0.122 V of margin, the least of range 1. Node B's resistance looking down falls to 3.9 to 4.1 MOhm, where range 0 has 4.2 to 5.8 MOhm.
+
+The switch's drain is the only part of the unit on node A in range 0. It adds 2.0 fF at ss_cold and 1.7 fF at ff_hot to C_A on the schematic (C_A of 0.6321 against 0.6302 pF, and 0.5014 against 0.4997 pF, with the core before range 1 was added, both at vin = 0.65 V). The wiring that the layout adds is in `make nets`.
+
 ## Power-down switches (pdsw)
 
 The bench drives the block alone, with vbn from a diode-connected device, 60 uA pulling node B down, 20 pF on vout and a charge-pulse load on vdd_seq. It counts its own misses in `failures`. The figures come from `signoff sim signoff/nevbuf.toml pdsw --corner tt` on the circuits of the README's results table. The clamp is 16/0.5 um, about 130 Ohm, and adds 11.8 fF to vout.

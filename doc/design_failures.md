@@ -129,3 +129,19 @@ With the cascoded mirror, M_B at L = 0.55 um and C_C at 2.0 pF, `make crossings`
 ## Operating point on an unstable equilibrium of the bias detector
 
 A schematic run of the offset bench at ss_cold (`signoff run --only spec` with stage 1, the compensation and the output stage as schematic cells) gave an offset sigma of 63 mV, because sample 21 returned -400 mV, with vout at vss. Its operating point had det at 0.63 V, the kick half on, bias_ok low and vbnc held at vss, so the amplifier had no cascode current. A transient from that operating point, with or without a small current pulse into det, and a transient from en rising, both reached the on state within a microsecond, so the point is an unstable equilibrium that the DC solver found, not a state that the circuit keeps. The operating-point benches (settle, offset, loopgain, psrr, stage1_op and the model bench's own decks) now set `.nodeset v(xdut.xbias.det)=0`, which steers the solver to the bias's on state, and the same sample then gives -2.2 mV.
+
+## Loop gain rejected at the pin's resonance
+
+The first loop gain runs with the 50 pF pin model failed in the post script. At 40 points a decade the phase turned by 98 to 113 degrees between two points near 1.6 GHz, where the pad resonates with the bond wire, and on the core before range 1 was drawn |T| rose 0.3 to 2.4 dB above unity there (extracted, range 0), which the measurement rejected as a second crossing. The sweep now has 200 points a decade, and the measurement reports the peak and every later unity crossing with its own phase margin, with pm_deg the least of them. On the present core the peak stays 0.9 to 4.6 dB below unity at 1.51 to 1.61 GHz in both ranges (`signoff sim signoff/nevbuf.toml loopgain`, extracted). That core also carries the idle second sink segment's drains on vout.
+
+## Body terminals of the C_C switches on a local net
+
+The first netlist of the compensation block had no vss port, so the bodies of the unit's two switches and the pull-down's source sat on a net local to the block. LVS found it as an unmatched net, and in simulation the pull-down held the idle plate to that floating net instead of vss. The block now has a vss port.
+
+## Idle sink segment slowing the falling edge in range 0
+
+With the second sink segment added, the falling edge at ss_cold in range 0 settled in 106.5 ns against 99.9 ns before (`signoff sim signoff/nevbuf.toml settle --corner ss_cold --schematic`). The segment's forty fingers put their drain junctions and gate-drain overlap on vout while idle. A scratch copy with the segment removed gave 99.6 ns, and one with a plain 0.35 pF capacitor in its place 104.6 ns, so the slowing is the segment's capacitance on vout, which the class-A sink must discharge on the falling edge. A series switch in the segment's drain would carry 270 uA in range 1 and add as much capacitance of its own, so nothing was changed. Every range 0 row still holds.
+
+## Operating point on the detector's equilibrium despite the nodeset
+
+With range 1's devices added, the schematic offset run over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200 --schematic`) returned -400 mV in sample 130. Its operating point had det at 0.63 V, bias_ok low and vbnc at vss, the same unstable equilibrium that sample 21 once found. Dynamic gmin stepping failed there and true gmin stepping converged to that point, through the .nodeset of det. Added .nodesets of bias_ok and okb in a scratch copy gave the same point. The other 199 samples give a sigma of 1.63 mV. The sign-off's 40 seeds on the extraction do not reach the sample. This is not fixed: a bench that settles from a transient would avoid the solver's point, and a start-up whose detector has no such equilibrium would remove it.
