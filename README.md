@@ -2,7 +2,7 @@
 
 nevbuf is a unity-gain buffer hard macro for SKY130 microcontrollers. It takes the on-chip DAC output or the ADC reference (0.15 to 0.65 V) and drives 2 to 20 pF of routing, pad and sampling capacitance. It is specified to settle a 500 mV step to 0.1% within 250 ns and to draw under 200 nA while disabled.
 
-The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. The folded cascode's PMOS mirror is a wide-swing cascode on its own bias line vbpc, and node B sits close to the mirror node, so the open-loop gain stays above 76 dB and the offset with no mismatch below 0.35 mV (sign-off run, extracted). A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro.
+The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. The folded cascode's PMOS mirror is a wide-swing cascode on its own bias line vbpc, and node B sits close to the mirror node, so the open-loop gain stays above 76 dB and the offset with no mismatch below 0.35 mV (sign-off run, extracted). A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro. A static range pin switches in a second output sink segment and a C_C unit, so that the macro can also drive an external pin of up to 50 pF.
 
 ```
              count[3:0]  clk
@@ -231,6 +231,6 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds, and `make plots` runs doc/plot_curves.py, which simulates the loopgain, settle and wake benches with `signoff sim` (about 5 minutes) and draws the datasheet's curves again. `signoff sim signoff/nevbuf.toml model --corner tt` runs the model bench alone (about 1 minute), and `python3 rtl/run_bench.py seq_bench --work DIR` and `python3 flow/seq_flow.py --work DIR` run the sequencer's bench and flow outside the sign-off.
+`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log, and `make crossings CROSSING_BENCHES=loopgain` runs the loop gain of both ranges alone. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds, and `make plots` runs doc/plot_curves.py, which simulates the loopgain, settle and wake benches with `signoff sim` (about 6 minutes) and draws the datasheet's five curves again. Its `--schematic` option is for trials, and the curves that it then draws name the option in their footer. `signoff sim signoff/nevbuf.toml model --corner tt` runs the model bench alone (about 1 minute), with `--at range=1 --at pin=1` in range 1 with the pin, and `python3 rtl/run_bench.py seq_bench --work DIR` and `python3 flow/seq_flow.py --work DIR` run the sequencer's bench and flow outside the sign-off.
 
 Raw files are read with spicelib's RawRead, with checks of the declared point count, the flags and the variable table added on top, because spicelib accepts some damaged files without complaint.
