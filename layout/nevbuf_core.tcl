@@ -731,60 +731,60 @@ proc cascodes {} {
     pin vbnc metal2 $x [expr {$bar_y + 1.1}]
 }
 
-# output sink, vss dummies at its ends
-proc output_sink {} {
+# row of 20/0.5 sink fingers with a vss dummy at each end, sources to the ring
+# on its left and drains on a vout bus below the sources' bus
+proc sink_row {name cy fingers ring} {
     global at
     set w 20.0
     set l 0.5
-    set cy $at(output_y)
-    set record [lindex [mos_row nfet_01v8 xsink_out $at(output_x) $cy $w $l {32}] 0]
+    set last [expr {$fingers + 2}]
+    set record [lindex [mos_row nfet_01v8 $name $at(output_x) $cy $w $l [list $last]] 0]
     set vss_y [expr {$cy + 2.0}]
     set vout_y [expr {$cy - 2.0}]
-    set ring_x [expr {[lindex $at(vss_ring) 0] + 0.3}]
-    tap_stripes $record $l [concat {0 1} [range 3 29 2] {31 32}] $vss_y
-    tap_stripes $record $l [range 2 30 2] $vout_y
-    hwire metal2 $ring_x [stripe_x $record $l 32] $vss_y 0.4
+    set ring_x [expr {[lindex $ring 0] + 0.3}]
+    tap_stripes $record $l [concat {0 1} [range 3 [expr {$last - 3}] 2] [list [expr {$last - 1}] $last]] $vss_y
+    tap_stripes $record $l [range 2 [expr {$last - 2}] 2] $vout_y
+    hwire metal2 $ring_x [stripe_x $record $l $last] $vss_y 0.4
     via1 $ring_x $vss_y
+    tie_end_finger nfet_01v8 $record $cy $w $l left
+    tie_end_finger nfet_01v8 $record $cy $w $l right
+    return [list $record $vout_y]
+}
+
+# output sink
+proc output_sink {} {
+    global at
+    set l 0.5
+    set cy $at(output_y)
+    lassign [sink_row xsink_out $cy 30 $at(vss_ring)] record vout_y
     set riser_x [expr {[stripe_x $record $l 32] + 1.5}]
     hwire metal2 [stripe_x $record $l 2] $riser_x $vout_y 0.4
     via2 $riser_x $vout_y
     vwire metal3 $riser_x $vout_y $at(vout_y) 0.6
     hwire metal3 $riser_x $at(vout_x) $at(vout_y) 0.6
-    tie_end_finger nfet_01v8 $record $cy $w $l left
-    tie_end_finger nfet_01v8 $record $cy $w $l right
-    set gate_y [gate_bar nfet_01v8 $record $cy $w $l 1 30]
+    set gate_y [gate_bar nfet_01v8 $record $cy 20.0 $l 1 30]
     set x [finger_x $record $l 15]
     via1_bar $x $gate_y
     vwire metal2 $x $gate_y [expr {$gate_y + 1.2}] 0.3
     pin vbo metal2 $x [expr {$gate_y + 1.1}]
 
     # p-tap above the sink, within the latch-up distance
-    set tap_y [expr {$cy + $w / 2.0 + 3.0}]
+    set tap_y [expr {$cy + 20.0 / 2.0 + 3.0}]
     tap_strips p [list [list [lindex $at(vss_ring) 0] [expr {$tap_y - 0.3}] \
         [expr {$at(vbn_x) - 1.0}] [expr {$tap_y + 0.3}]]]
     return [list $riser_x $vout_y $x [expr {$gate_y + 1.2}] $tap_y]
 }
 
 # second sink segment above the first, in a p-tap ring of its own on top of the
-# vss band, vss dummies at its ends, its drains on the first one's vout riser
+# vss band, its drains on the first one's vout riser
 proc output_segment {sink} {
     global at
     lassign $sink riser_x riser_y
-    set w 20.0
     set l 0.5
     set cy $at(segment_y)
-    set record [lindex [mos_row nfet_01v8 xsegment $at(output_x) $cy $w $l {42}] 0]
-    set vss_y [expr {$cy + 2.0}]
-    set vout_y [expr {$cy - 2.0}]
-    set ring_x [expr {[lindex $at(segment_ring) 0] + 0.3}]
-    tap_stripes $record $l [concat {0 1} [range 3 39 2] {41 42}] $vss_y
-    tap_stripes $record $l [range 2 40 2] $vout_y
-    hwire metal2 $ring_x [stripe_x $record $l 42] $vss_y 0.4
-    via1 $ring_x $vss_y
+    lassign [sink_row xsegment $cy 40 $at(segment_ring)] record vout_y
     hwire metal2 [stripe_x $record $l 2] [stripe_x $record $l 40] $vout_y 0.4
-    tie_end_finger nfet_01v8 $record $cy $w $l left
-    tie_end_finger nfet_01v8 $record $cy $w $l right
-    gate_bar nfet_01v8 $record $cy $w $l 1 40
+    gate_bar nfet_01v8 $record $cy 20.0 $l 1 40
 
     # vout down the first segment's riser, which passes over stripe 34
     via2 [stripe_x $record $l 34] $vout_y
