@@ -35,7 +35,7 @@ build/layout/nevbuf_core.gds: layout/nevbuf_core.tcl
 	  || { tail -n 20 magic.log; exit 1; }
 	test -s $@
 
-# wiring capacitance of nodes A, B, the mirror node and the mirror cascodes' sources, from the core's extraction
+# wiring capacitance of nodes A, B, the mirror node, the mirror cascodes' sources and the switched unit's plate, from the core's extraction
 nets: layout
 	signoff extract signoff/nevbuf_core.toml nevbuf_core
 	$(PYTHON) layout/net_caps.py

@@ -22,6 +22,7 @@ NETS = {
     "xstage1_m": ("m", 30.0),
     "xstage1_cm": ("cm", 20.0),
     "xstage1_cb": ("cb", 20.0),
+    "xcomp_ccr": ("ccr", 10.0),
 }
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -179,7 +180,7 @@ def generator_totals():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Print the capacitance of nodes A, B, the mirror node and the mirror cascodes' sources, and the share of the routes.")
+    parser = argparse.ArgumentParser(description="Print the capacitance of nodes A, B, the mirror node, the mirror cascodes' sources and the switched C_C unit's plate, and the share of the routes.")
     parser.add_argument("netlist", nargs="?", type=Path, default=EXTRACTED)
     parser.add_argument("--totals-only", action="store_true",
                         help="skip the extraction of the generator cells alone")

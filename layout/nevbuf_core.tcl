@@ -891,6 +891,7 @@ proc switched_cap {} {
     via2 $node_x $y
     via3 $node_x $y
     vwire metal4 $node_x $y [expr {$unit_y - 5.3}] 0.5
+    pin ccr metal4 $node_x [expr {$y + 1.0}]
 
     # bottom plate to the column's join
     rect metal3 [expr {$unit_x + 5.93}] [expr {$plate_top - 0.1}] \

@@ -120,6 +120,7 @@ The core measures 144.9 um by 136.1 um (19,725 um2, nevbuf_core.area_um2 in `sig
 | mirror node (xstage1_m) | 96.3 fF | 81.1 fF | 15.2 fF | 30 fF |
 | diode side's cascode source (xstage1_cm) | 71.7 fF | 58.1 fF | 13.6 fF | 20 fF |
 | output side's cascode source (xstage1_cb) | 69.1 fF | 55.2 fF | 13.9 fF | 20 fF |
+| switched C_C unit's plate (xcomp_ccr), node A's extension in range 1 | 16.0 fF | 15.5 fF | 0.5 fF | 10 fF |
 
 The devices' share of node A includes about 95 fF between the MIM plates. The switch of the range 1 unit, its vias and the unit beside the top plate add 1.0 fF to node A, 0.44 fF of it in routes, and the C_C strap on metal 4 was narrowed from 1.0 to 0.5 um to keep node A's routes within 30 fF. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
 
