@@ -17,6 +17,6 @@ xcc5 a vout sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 xccr ccr vout sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * The switch sits on the node A side, so that only its drain loads node A in range 0.
 xccr_on a range ccr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 0.5 kOhm at ss_cold puts the unit's zero above 1 GHz; 2 um keeps its drain on node A near 2 fF
-xccr_off ccr range_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle plate at vss, so no junction on it is forward biased by a falling vout
+xccr_off ccr range_n vout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the idle unit's plates together, so it adds nothing to vout in range 0 and its plate never floats
 
 .ends nevbuf_comp

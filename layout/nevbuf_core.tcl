@@ -897,10 +897,21 @@ proc switched_cap {} {
     rect metal3 [expr {$unit_x + 5.93}] [expr {$plate_top - 0.1}] \
         [expr {$at(cap_x) + 8.28}] [expr {$unit_y - 5.7}]
 
-    # p-tap up from the cascodes' ring
+    # off switch's source on vout, so that the idle unit's plates sit together
+    # The strap runs on metal 2 just above the column's top unit to its bottom plate
+    # join, because metal 3 near the unit's plate breaks capm.11.
+    set y [expr {$cy - 0.2}]
+    set strap_y [expr {$cy - 1.05}]
+    set join_x [expr {$at(cap_x) + 7.1}]
+    via1 $tap_x $y
+    vwire metal2 $tap_x $y $strap_y 0.3
+    hwire metal2 $tap_x $join_x $strap_y 0.3
+    via2 $join_x $strap_y
+
+    # p-tap up from the cascodes' ring, short of that source
     lassign $at(cascode_ring) x1 y1 x2 y2
     tap_strips p [list [list [expr {$x2 - 0.6}] [expr {$y2 - 0.6}] $x2 [expr {$cy + 0.3}]] \
-        [list [expr {$x2 - 0.6}] [expr {$cy - 0.3}] [expr {$tap_x + 0.3}] [expr {$cy + 0.3}]]]
+        [list [expr {$x2 - 0.6}] [expr {$cy - 0.3}] [expr {$tap_x - 0.9}] [expr {$cy + 0.3}]]]
 }
 
 # range and range_n, a rail each above the pair's well with a riser at each
