@@ -801,10 +801,11 @@ proc pad_y {cy w side} {
 }
 
 # on and off switches of a range node: the on switch joins the node on its left
-# stripe to the far node on its right one, the off switch ties the node to vss,
-# and each gate strap runs left on metal 2, from the pads on the given side, to
-# its rail's riser; returns the x of the node's via, of the far stripe and of
-# the off switch's tap
+# stripe to the far node on its right one, the off switch ties the node to
+# metal 1 at its left, which the caller joins to a p-tap or to vout, and each gate
+# strap runs left on metal 2, from the pads on the given side, to its rail's
+# riser; returns the x of the node's via, of the far stripe and of the off
+# switch's tie
 proc range_switches {prefix cx cy side on_rail off_rail} {
     set off_x [expr {$cx - 1.6}]
     set node_x [expr {$cx - 0.8}]
