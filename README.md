@@ -38,26 +38,26 @@ The amplifier core (stage 1, the compensation and the output stage) is drawn, an
 
 | Row | Limit | Extracted | Schematic | Where | Status |
 |---|---|---|---|---|---|
-| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 88.3 ns | 82.3 ns | tt | met |
-| settle_rise | at most 250 ns | 120.5 ns | 109.3 ns | ss_cold | met |
-| settle_fall | at most 250 ns | 122.7 ns | 110.8 ns | ss_cold | met |
-| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 140.0 ns | 128.1 ns | ss_cold, sample 32 | met |
-| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 139.6 ns | 129.2 ns | ss_cold, sample 22 | met |
-| ugb, 10 pF | at least 10 MHz | 11.96 MHz | 12.52 MHz | ss_cold, vin = 0.65 V | met |
-| phase_margin, 2 and 20 pF | at least 55 deg | 68.1 deg | 69.6 deg | ff_hot, 20 pF, vin = 0.15 V | met |
-| gain_margin, 2 and 20 pF | at least 10 dB | 11.85 dB | 12.13 dB | ss_cold, 20 pF, vin = 0.15 V | met |
+| settle_tt: slower 0.15 to 0.65 V step to 0.1%, 10 pF | at most 250 ns | 86.9 ns | 80.6 ns | tt | met |
+| settle_rise | at most 250 ns | 120.6 ns | 109.4 ns | ss_cold | met |
+| settle_fall | at most 250 ns | 120.3 ns | 106.6 ns | ss_cold | met |
+| settle_rise_mc, 40 mismatch seeds | at most 250 ns | 140.1 ns | 128.1 ns | ss_cold, sample 32 | met |
+| settle_fall_mc, 40 mismatch seeds | at most 250 ns | 137.0 ns | 127.1 ns | ss_cold, sample 22 | met |
+| ugb, 10 pF | at least 10 MHz | 11.95 MHz | 12.51 MHz | ss_cold, vin = 0.65 V | met |
+| phase_margin, 2 and 20 pF | at least 55 deg | 68.3 deg | 69.7 deg | ff_hot, 20 pF, vin = 0.15 V | met |
+| gain_margin, 2 and 20 pF | at least 10 dB | 11.84 dB | 12.10 dB | ss_cold, 20 pF, vin = 0.15 V | met |
 | offset_sigma, 40 mismatch seeds | at most 2 mV | 1.39 mV | 1.95 mV | ss_cold | met |
 | wake, count = 1, 4 and 0 | at most 2 us | 1.565 us | 1.565 us | ss_cold, count = 0 | met |
-| startup, from en and from a supply ramp | at most 0.5 us | 0.307 us | 0.300 us | ss_cold | met |
+| startup, from en and from a supply ramp | at most 0.5 us | 0.307 us | 0.299 us | ss_cold | met |
 | power_down, clk running | at most 200 nA | 50.8 nA | 52.5 nA | ff_hot | met |
 | quiescent | at most 800 uA | 407 uA | 407 uA | tt | met |
 | dc_gain (stretch) | at least 75 dB | 76.3 dB | 76.3 dB | ff_hot, vin = 0.15 V | met |
 | psrr at 100 kHz (stretch) | at least 40 dB | 61.1 dB | 61.0 dB | ss_cold | met |
 | droop_ready (own row) | 0 ns | 0 ns | 0 ns | every corner | met |
 | droop_vout (own row) | at most 0.5 mV | 0.235 mV | 0.231 mV | ff_hot | met |
-| gain_margin_ff_cold (own row): 20 pF, ff at -40 C | at least 10 dB | 10.29 dB | 10.68 dB | ff, 1.98 V, -40 C, vin = 0.15 V | met |
+| gain_margin_ff_cold (own row): 20 pF, ff at -40 C | at least 10 dB | 10.31 dB | 10.69 dB | ff, 1.98 V, -40 C, vin = 0.15 V | met |
 | offset_systematic (own row): offset with no mismatch, vin = 0.15, 0.4 and 0.65 V | -0.5 to 0.5 mV | 0.153 to 0.334 mV | 0.155 to 0.332 mV | ff_hot, vin = 0.15 V | met |
-| wake_clamped (own row): highest vout from en to the clamp's release, count = 1, 4 and 0 | at most 10 mV | 4.73 mV | 4.91 mV | ff_hot | met |
+| wake_clamped (own row): highest vout from en to the clamp's release, count = 1, 4 and 0 | at most 10 mV | 4.73 mV | 4.92 mV | ff_hot | met |
 | power_down_clock_held (own row) | at most 200 nA | 2.6 nA | 4.3 nA | ff_hot | met |
 | ugb_pin_range1 (own row): range 1, 50 pF pin | at least 10 MHz | 10.57 MHz | 11.07 MHz | ss_cold, vin = 0.65 V | met |
 | phase_margin_range1 (own row): range 1, 20 pF | at least 55 deg | 75.5 deg | 76.6 deg | ff_hot, vin = 0.15 V | met |
@@ -65,7 +65,7 @@ The amplifier core (stage 1, the compensation and the output stage) is drawn, an
 | gain_margin_range1 (own row): range 1, 20 pF | at least 10 dB | 14.2 dB | 13.9 dB | ss_cold, vin = 0.15 V | met |
 | gain_margin_pin_range1 (own row): range 1, 50 pF pin | at least 10 dB | 11.80 dB | 12.13 dB | ff_hot, vin = 0.65 V | met |
 | gain_margin_pin_range1_ff_cold (own row): range 1, 50 pF pin, ff at -40 C | at least 10 dB | 10.25 dB | 10.61 dB | ff, 1.98 V, -40 C, vin = 0.15 V | met |
-| phase_margin_pin_range0 (own row): range 0 with the 50 pF pin, a wrongly set range | at least 40 deg | 55.1 deg | 57.0 deg | ff_hot, vin = 0.15 V | met |
+| phase_margin_pin_range0 (own row): range 0 with the 50 pF pin, a wrongly set range | at least 40 deg | 55.3 deg | 57.0 deg | ff_hot, vin = 0.15 V | met |
 | settle_rise_pin_range1 (own row): range 1, 50 pF pin | at most 250 ns | 130.6 ns | 119.3 ns | ss_cold | met |
 | settle_fall_pin_range1 (own row): range 1, 50 pF pin | at most 250 ns | 172.4 ns | 165.0 ns | ss_cold | met |
 | settle_rise_pin_range1_mc (own row): 40 mismatch seeds | at most 250 ns | 153.9 ns | 141.2 ns | ss_cold, sample 13 | met |
@@ -73,8 +73,8 @@ The amplifier core (stage 1, the compensation and the output stage) is drawn, an
 | quiescent_range1 (own row) | at most 800 uA | 680 uA | 680 uA | tt | met |
 | power_down_range1 (own row): range at 1 while disabled | at most 200 nA | 51.1 nA | 53.1 nA | ff_hot | met |
 | offset_systematic_range1 (own row): vin = 0.15, 0.4 and 0.65 V | -0.5 to 0.5 mV | 0.026 to 0.130 mV | 0.027 to 0.129 mV | ff_hot, vin = 0.15 V | met |
-| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 11.96 MHz | | ss_cold, vin = 0.65 V | met |
-| model_agreement: model against transistor settling | at most 15% | 8.7% (96.0 ns against 88.3 ns) | | tt | met |
+| core_ugb (core's own configuration), 10 pF | at least 10 MHz | 11.95 MHz | | ss_cold, vin = 0.65 V | met |
+| model_agreement: model against transistor settling | at most 15% | 9.4% (95.1 ns against 86.9 ns) | | tt | met |
 | seq_bench: failures of the sequencer bench | 0 | 0 | | RTL, Icarus | met |
 | seq_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | seq_route: violations after routing | 0 | 0 | | sky130hd | met |
@@ -89,11 +89,11 @@ The loopgain bench prints the effective damping and natural frequency beside the
 
 | Load | UGB | Phase margin | Gain margin | omega'n / 2 pi | xi' | xi |
 |---|---|---|---|---|---|---|
-| 2 pF | 15.2 MHz | 79.1 deg | 19.0 dB | not read | not read | not read |
-| 10 pF | 15.3 MHz | 76.1 deg | 15.0 dB | 89.7 MHz | 0.53 | 0.59 |
-| 20 pF | 15.4 MHz | 72.4 deg | 12.2 dB | 66.6 MHz | 0.71 | 0.75 |
+| 2 pF | 15.2 MHz | 79.2 deg | 17.9 dB | not read | not read | not read |
+| 10 pF | 15.3 MHz | 76.2 deg | 15.1 dB | 90.7 MHz | 0.52 | 0.58 |
+| 20 pF | 15.4 MHz | 72.5 deg | 12.2 dB | 67.0 MHz | 0.71 | 0.75 |
 
-With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency, at the peak near 210 MHz. That peak was 16.1 dB below unity on the core before range 1 was drawn, and is 19.0 dB below on the present core, which also carries the idle second sink segment's drains on vout. Its cause was not isolated. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.39 mS and C_C 2.33 pF at tt on the extraction, where the schematic gives 2.22 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
+With 2 pF the phase stays above -180 degrees up to the 2 GHz end of the sweep, so omega'n is not read there and the gain margin is the smallest -20 log |T| above the unity-gain frequency, at the peak near 210 MHz. That peak was 16.1 dB below unity on the core before range 1 was drawn, and is 17.9 dB below on the present core, which also carries the idle second sink segment's drains on vout. Its cause was not isolated. Before the cascode gate line was stiffened, the phase crossed -180 degrees near 207 MHz at this load (schematic). g_mB is 1.39 mS and C_C 2.33 pF at tt on the extraction, where the schematic gives 2.22 pF. Magic extracts about 18 fF between the plates of each MIM unit besides the device.
 
 The sign-off command labels the netlist of every row "schematic" in spec/values.csv and in the messages of `signoff sim`, although the cells.spice of each run holds the core as "extracted by Magic". The figures above are those of that extraction. signoff/pending, which CI prints, holds no open item. The datasheet, doc/datasheet.md, gives the minimum, typical and maximum of every row over the corners.
 
@@ -101,9 +101,9 @@ The sign-off command labels the netlist of every row "schematic" in spec/values.
 
 The range pin selects the load. With range = 0 the macro drives 2 to 20 pF on chip, as above. With range = 1 it drives an external pin of up to 50 pF: the output stage switches in a second sink segment, and C_C grows by a switched unit. range may change only while en is low.
 
-The second segment is forty more 20 um fingers of the output sink, with its gate switched between vbo and vss by two small NMOS switches. The bias block adds a matching unit on vbo in range 1 (two PMOS units into 4/3 of a sink finger), so the segment runs at the first segment's current density and the sink gate line stays as stiff against twice its gate load. The driver's current rises from about 200 to 470 uA at tt. The driver keeps its size, because node B's capacitance is mostly the driver's gate, so a wider driver would raise C_B along with its g_mL. The larger current lowers node B towards the mirror node, so range 1 has less systematic offset than range 0. The switched C_C unit is a 0.3 pF MIM unit in C_C's column, joined to node A by a 2/0.15 NMOS on its node A side and held at vss by a second switch in range 0. Its zero lies 82 to 105 GBW out, and in range 0 the switch adds 2.0 fF of drain to node A (stage-1 block bench, schematic) and 1.0 fF of wiring and coupling (`make nets`). With the pin at ff and -40 C the gain margin is 10.25 dB with the unit and 9.58 dB with it left out, and the unit is kept at 0.3 pF because the ugb with the pin at ss_cold is 10.57 MHz with it (sign-off run, and a run of the planted fault's patched copy, extracted).
+The second segment is forty more 20 um fingers of the output sink, with its gate switched between vbo and vss by two small NMOS switches. The bias block adds a matching unit on vbo in range 1 (two PMOS units into 4/3 of a sink finger), so the segment runs at the first segment's current density and the sink gate line stays as stiff against twice its gate load. The driver's current rises from about 200 to 470 uA at tt. The driver keeps its size, because node B's capacitance is mostly the driver's gate, so a wider driver would raise C_B along with its g_mL. The larger current lowers node B towards the mirror node, so range 1 has less systematic offset than range 0. The switched C_C unit is a 0.3 pF MIM unit in C_C's column, joined to node A by a 2/0.15 NMOS on its node A side. In range 0 a second switch ties its idle plate to vout, so that both plates sit on vout and the unit loads neither node. Held at vss instead, it slowed the falling edge at ss_cold by about 4 ns (schematic). Its zero lies 82 to 105 GBW out, and in range 0 the switch adds 2.0 fF of drain to node A (stage-1 block bench, schematic) and 1.0 fF of wiring and coupling (`make nets`). With the pin at ff and -40 C the gain margin is 10.25 dB with the unit and 9.59 dB with it left out, and the unit is kept at 0.3 pF because the ugb with the pin at ss_cold is 10.57 MHz with it (sign-off run, and a run of the planted fault's patched copy, extracted).
 
-The loopgain and settle decks model the external pin rather than a bare capacitor: 2 pF of pad and ESD at vout, then 0.5 Ohm and 3 nH of bond wire and package, then 48 pF on the board (`pin = 1`). The pad resonates with the wire near 1.5 to 1.6 GHz and gives |T| a second peak there, 0.9 to 4.6 dB below unity in both ranges (sign-off run, extracted). The loop gain measurement reports that peak (peak_db, peak_mhz, peak_deg) and every later unity crossing with its own phase margin, and pm_deg is the least margin over all crossings. The loop gain is swept at 200 points a decade, because the phase turns by up to 113 degrees between points of a 40-point sweep at the resonance. With range left at 0 and the pin attached, the loop keeps at least 55.1 degrees (own row phase_margin_pin_range0, limit 40 degrees), but the gain margin falls to 9.66 dB at ff_hot, and the falling edge into the pin settles in 233 ns at tt and 330 ns at ss_cold, because one sink segment slews 50 pF at only 2.2 V/us there (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). Set range = 1 for the pin.
+The loopgain and settle decks model the external pin rather than a bare capacitor: 2 pF of pad and ESD at vout, then 0.5 Ohm and 3 nH of bond wire and package, then 48 pF on the board (`pin = 1`). The pad resonates with the wire near 1.5 to 1.6 GHz and gives |T| a second peak there. In range 1 it stays 1.5 to 4.6 dB below unity. In range 0 with the pin it rises up to 1.0 dB above unity at tt and ss_cold, so |T| crosses unity twice more there, with 67 to 96 degrees of margin at those crossings (sign-off run, extracted). The loop gain measurement reports that peak (peak_db, peak_mhz, peak_deg) and every later unity crossing with its own phase margin (pm_second_deg, crossings), and pm_deg is the least margin over all crossings. The loop gain is swept at 200 points a decade, because the phase turns by up to 113 degrees between points of a 40-point sweep at the resonance. With range left at 0 and the pin attached, the loop keeps at least 55.3 degrees (own row phase_margin_pin_range0, limit 40 degrees), but the gain margin falls to 9.66 dB at ff_hot, and the falling edge into the pin settles in 232 ns at tt and 328 ns at ss_cold, because one sink segment slews 50 pF at only 2.2 V/us there (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). Set range = 1 for the pin.
 
 ## Layout of the core
 
@@ -120,7 +120,7 @@ The core measures 144.9 um by 136.1 um (19,725 um2, nevbuf_core.area_um2 in `sig
 | mirror node (xstage1_m) | 96.3 fF | 81.1 fF | 15.2 fF | 30 fF |
 | diode side's cascode source (xstage1_cm) | 71.7 fF | 58.1 fF | 13.6 fF | 20 fF |
 | output side's cascode source (xstage1_cb) | 69.1 fF | 55.2 fF | 13.9 fF | 20 fF |
-| switched C_C unit's plate (xcomp_ccr), node A's extension in range 1 | 16.0 fF | 15.5 fF | 0.5 fF | 10 fF |
+| switched C_C unit's plate (xcomp_ccr), node A's extension in range 1 | 16.0 fF | 15.5 fF | 0.6 fF | 10 fF |
 
 The devices' share of node A includes about 95 fF between the MIM plates. The switch of the range 1 unit, its vias and the unit beside the top plate add 1.0 fF to node A, 0.44 fF of it in routes, and the C_C strap on metal 4 was narrowed from 1.0 to 0.5 um to keep node A's routes within 30 fF. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
 
@@ -134,26 +134,26 @@ The command bench `model` (benches/model.py) takes every parameter from block be
 
 | Figure | Model | Transistors |
 |---|---|---|
-| settling, rising edge | 84.4 ns | 81.9 ns |
-| settling, falling edge | 96.0 ns | 88.3 ns |
-| settle_error_pct (row model_agreement) | 8.7% | |
-| slew, rising and falling | 9.7 and 10.3 V/us | 9.4 and 10.6 V/us |
+| settling, rising edge | 84.4 ns | 82.0 ns |
+| settling, falling edge | 95.1 ns | 86.9 ns |
+| settle_error_pct (row model_agreement) | 9.4% | |
+| slew, rising and falling | 9.7 and 10.5 V/us | 9.4 and 10.8 V/us |
 | slew limit, rising: I_tail / (C_C + C_tail) | 9.4 V/us | |
-| slew limit, falling: I_out / (C_L + C_C) | 12.8 V/us | |
-| linear settling alone, rising and falling | 56.0 and 53.2 ns | |
+| slew limit, falling: I_out / (C_L + C_C) | 12.9 V/us | |
+| linear settling alone, rising and falling | 56.1 and 53.4 ns | |
 | UGB, 10 pF | 15.0 MHz (GBW by Eq. (6) 15.6 MHz) | 15.3 MHz |
-| phase margin, 10 pF | 78.5 deg (85.6 deg by Eq. (16)) | 76.1 deg |
-| gain margin, 10 pF | 14.8 dB | 15.0 dB |
-| omega'n / 2 pi, 10 and 20 pF | 141 and 107 MHz by Eq. (12), 104 and 78 MHz as the model's -180 degree point | 89.7 and 66.6 MHz |
-| xi', 10 and 20 pF | 0.34 and 0.45 by Eq. (12) | 0.53 and 0.72 |
-| xi, 10 and 20 pF | 0.37 and 0.47 by Eq. (14) | 0.59 and 0.76 |
+| phase margin, 10 pF | 78.6 deg (85.7 deg by Eq. (16)) | 76.2 deg |
+| gain margin, 10 pF | 14.8 dB | 15.1 dB |
+| omega'n / 2 pi, 10 and 20 pF | 141 and 107 MHz by Eq. (12), 104 and 78 MHz as the model's -180 degree point | 90.7 and 67.0 MHz |
+| xi', 10 and 20 pF | 0.34 and 0.45 by Eq. (12) | 0.53 and 0.71 |
+| xi, 10 and 20 pF | 0.37 and 0.47 by Eq. (14) | 0.58 and 0.75 |
 | open-loop DC gain, vin = 0.15 V | 81.0 dB (stage 1 57.3 dB, output stage 23.7 dB) | 80.8 dB |
 | node B's resistance, vin = 0.15 V | 3.22 MOhm (up 47.0, down 5.79, back through the mirror 8.56) | 3.25 MOhm |
 | input offset with no mismatch, vin = 0.4 V | 0.178 mV (V(B) - V(m) = 121 mV) | 0.179 mV |
 | input offset sigma | 1.54 mV (pair 0.96, sinks 0.82, mirror 0.89, M_B 0.11, mirror cascodes 0.02) | 1.39 mV over 40 seeds and 1.48 mV over 200, at ss_cold |
 | output noise, 10 Hz to 100 MHz | 289 uV rms (estimate from .noise) | |
 
-The transistors' node B resistance is read from node B's admittance in the model's block bench. Their xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole, the mirror and the cascode sources, which pull that point down, so Eq. (12) puts omega'n about 55 to 60% above the transistors' -180 degree point. The extended model's own -180 degree point lies 16 to 18% above the transistors', and its phase margin at 10 pF 2.3 degrees higher. The same bench at ss_cold and ff_hot, run once outside CI on this revision, gave settle_error_pct of 5.1% and 12.7% (`signoff sim signoff/nevbuf.toml model --corner ss_cold` and `--corner ff_hot`). At ff_hot the model's falling edge recovers from its undershoot more slowly than the transistors'.
+The transistors' node B resistance is read from node B's admittance in the model's block bench. Their xi' and omega'n are read where the loop phase crosses -180 degrees, and Eq. (12) leaves out node A's pole, the mirror and the cascode sources, which pull that point down, so Eq. (12) puts omega'n about 56 to 60% above the transistors' -180 degree point. The extended model's own -180 degree point lies 15 to 17% above the transistors', and its phase margin at 10 pF 2.4 degrees higher. The same bench at ss_cold and ff_hot, run once outside CI on this revision, gave settle_error_pct of 3.0% and 13.4% (`signoff sim signoff/nevbuf.toml model --corner ss_cold` and `--corner ff_hot`). At ff_hot the model's falling edge recovers from its undershoot more slowly than the transistors'.
 
 The model bench takes range and the pin too: `signoff sim signoff/nevbuf.toml model --corner CORNER --at range=1 --at pin=1` runs its block benches in range 1, counts the second sink segment in the output sink, loads the model's output node with the pin's admittance, and runs the settle deck with the pin. The model_agreement row stays a range 0 row. On the extracted core, outside CI:
 
@@ -169,7 +169,7 @@ The model bench takes range and the pin too: `signoff sim signoff/nevbuf.toml mo
 
 The model places the pad's peak more than 30 dB too low. The transistors' loop gain flattens near -40 dB above 300 MHz even with a bare 20 pF, where the model's falls away, on the schematic as well as on the extraction, so the transistors have a path from fb to vout at those frequencies that the model lacks. It was not located. The model's margins are therefore no check of the peak, which only the loopgain bench measures.
 
-At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots while node B comes back from the cascode's triode region, and then settles as a small-signal step. The output sink's gate-drain capacitance kicks its gate line vbo on the falling edge, and the line takes part of the sink's current, so the falling edge slews at 10.6 V/us rather than the sink's own limit of 12.8 V/us. The degeneration resistors and the bias resistors make 6.5% of the output noise, so the poly resistors do make noise in .noise.
+At tt the rising edge slews on the tail current, part of which charges the 1.0 pF tail node, and its last 0.1% is the closed loop's small-signal settling. The falling edge slews on the output sink with the driver cut off, undershoots while node B comes back from the cascode's triode region, and then settles as a small-signal step. The output sink's gate-drain capacitance kicks its gate line vbo on the falling edge, and the line takes part of the sink's current, so the falling edge slews at 10.8 V/us rather than the sink's own limit of 12.9 V/us. The degeneration resistors and the bias resistors make 6.5% of the output noise, so the poly resistors do make noise in .noise.
 
 ## Sequencer
 

@@ -43,7 +43,7 @@ At ff with 1.62 V and 85 C, the input pair is 0.10 V from triode at vin = 0.15 V
 
 ## Settling at ss_cold on the extracted core
 
-The settle run at ss_cold of `signoff run signoff/nevbuf.toml` was repeated outside sign-off with vout, node A, node B, the cascode gate line vbnc, vbp and vbn written out, on the core before its mirror was cascoded and C_C raised to 2.2 pF. Times are from the input edge. This analysis was not repeated on the present core, which settles in 120.7 ns rising and 115.6 ns falling at ss_cold (sign-off run, extracted).
+The settle run at ss_cold of `signoff run signoff/nevbuf.toml` was repeated outside sign-off with vout, node A, node B, the cascode gate line vbnc, vbp and vbn written out, on the core before its mirror was cascoded and C_C raised to 2.2 pF. Times are from the input edge. This analysis was not repeated on the present core, which settles in 120.6 ns rising and 120.3 ns falling at ss_cold (sign-off run, extracted).
 
 The rising step settles in 108.0 ns. The first stage slews, with the tail current charging C_C, at 6.3 V/us, and vout is within 10% of its final value at 67 ns. Linear settling then takes it from 15 mV short at 80 ns to within the 0.5 mV band at 108 ns. The step also lifts vbp by up to 0.9 mV, so the replica current falls and vbnc dips by up to 3.9 mV at 80 to 90 ns. The bias loop clears this in about 300 ns, and it leaves at most +0.24 mV on vout, inside the band.
 
@@ -51,16 +51,16 @@ The falling step settles in 97.4 ns. The driver is cut off, node B rises by 0.77
 
 ## Range 1 at the crossings
 
-The loop gain of range 1 was run at the same crossings on the core with the second sink segment and the switched C_C unit, with `make crossings CROSSING_BENCHES=loopgain` (1 min 39 s on 8 cores, extracted core). Every row of the loopgain bench runs there, so range 0's figures come from the same run. Every range 1 row held at every crossing.
+The loop gain of range 1 was run at the same crossings on the core with the second sink segment and the switched C_C unit, with `make crossings CROSSING_BENCHES=loopgain` (extracted core). Every row of the loopgain bench runs there, so range 0's figures come from the same run. Every range 1 row held at every crossing.
 
 | Figure | ss, 85 C | ff, 1.62 V, 85 C | ff, -40 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|---|
-| ugb with the 50 pF pin (MHz) | 10.45 | 16.87 | 19.66 | 18.45 | 10.06 |
+| ugb with the 50 pF pin (MHz) | 10.45 | 16.87 | 19.66 | 18.45 | 10.05 |
 | phase margin, 20 pF (deg) | 80.6 | 75.0 | 74.5 | 72.5 | 81.6 |
-| phase margin, 50 pF pin (deg) | 76.2 | 68.1 | 67.1 | 63.3 | 78.0 |
+| phase margin, 50 pF pin (deg) | 76.3 | 68.2 | 67.1 | 63.3 | 78.0 |
 | gain margin, 20 pF (dB) | 15.5 | 15.7 | 13.4 | 13.3 | 16.2 |
 | gain margin, 50 pF pin (dB) | 13.1 | 12.6 | 10.25 | 10.66 | 13.3 |
-| range 0 with the 50 pF pin, phase margin (deg) | 66.4 | 54.9 | 51.6 | 48.3 | 69.0 |
-| range 0, gain margin, worst of 2 and 20 pF (dB) | 13.2 | 12.6 | 10.29 | 10.43 | 13.7 |
+| range 0 with the 50 pF pin, phase margin, least over every crossing (deg) | 62.3 | 55.0 | 51.7 | 48.4 | 56.9 |
+| range 0, gain margin, worst of 2 and 20 pF (dB) | 13.1 | 12.6 | 10.31 | 10.43 | 13.7 |
 
-The ugb with the pin is lowest with ff transistors and res and cap high, 10.06 MHz against the 10 MHz row, where the high R_b lowers the bias current and C_C is at its high corner. The switched unit cannot grow without taking that crossing below 10 MHz. The gain margin with the pin is lowest at ff with -40 C, 10.25 dB, which the own row gain_margin_pin_range1_ff_cold holds in CI. The dc_gain stretch row misses at ff, 1.62 V and 85 C again (72.7 dB), as before range 1 was added, so the target still exits with an error.
+The ugb with the pin is lowest with ff transistors and res and cap high, 10.05 MHz against the 10 MHz row, where the high R_b lowers the bias current and C_C is at its high corner. The switched unit cannot grow without taking that crossing below 10 MHz. The gain margin with the pin is lowest at ff with -40 C, 10.25 dB, which the own row gain_margin_pin_range1_ff_cold holds in CI. The dc_gain stretch row misses at ff, 1.62 V and 85 C again (72.7 dB), as before range 1 was added, so the target still exits with an error.

@@ -132,7 +132,7 @@ A schematic run of the offset bench at ss_cold (`signoff run --only spec` with s
 
 ## Loop gain rejected at the pin's resonance
 
-The first loop gain runs with the 50 pF pin model failed in the post script. At 40 points a decade the phase turned by 98 to 113 degrees between two points near 1.6 GHz, where the pad resonates with the bond wire, and on the core before range 1 was drawn |T| rose 0.3 to 2.4 dB above unity there (extracted, range 0), which the measurement rejected as a second crossing. The sweep now has 200 points a decade, and the measurement reports the peak and every later unity crossing with its own phase margin, with pm_deg the least of them. On the present core the peak stays 0.9 to 4.6 dB below unity at 1.51 to 1.61 GHz in both ranges (`signoff sim signoff/nevbuf.toml loopgain`, extracted). That core also carries the idle second sink segment's drains on vout.
+The first loop gain runs with the 50 pF pin model failed in the post script. At 40 points a decade the phase turned by 98 to 113 degrees between two points near 1.6 GHz, where the pad resonates with the bond wire, and on the core before range 1 was drawn |T| rose 0.3 to 2.4 dB above unity there (extracted, range 0), which the measurement rejected as a second crossing. The sweep now has 200 points a decade, and the measurement reports the peak and every later unity crossing with its own phase margin, with pm_deg the least of them. On the present core the peak stays 1.5 to 4.6 dB below unity in range 1, and in range 0 with the pin it rises up to 1.0 dB above unity at tt and ss_cold, where the two later crossings keep 67 to 96 degrees of margin (sign-off run, extracted).
 
 ## Body terminals of the C_C switches on a local net
 
@@ -140,7 +140,7 @@ The first netlist of the compensation block had no vss port, so the bodies of th
 
 ## Idle sink segment slowing the falling edge in range 0
 
-With the second sink segment added, the falling edge at ss_cold in range 0 settled in 106.5 ns against 99.9 ns before (`signoff sim signoff/nevbuf.toml settle --corner ss_cold --schematic`). The segment's forty fingers put their drain junctions and gate-drain overlap on vout while idle. A scratch copy with the segment removed gave 99.6 ns, and one with a plain 0.35 pF capacitor in its place 104.6 ns, so the slowing is the segment's capacitance on vout, which the class-A sink must discharge on the falling edge. A series switch in the segment's drain would carry 270 uA in range 1 and add as much capacitance of its own, so nothing was changed. Every range 0 row still holds.
+With the second sink segment added, the falling edge at ss_cold in range 0 settled in 106.6 ns against 99.9 ns before (`signoff sim signoff/nevbuf.toml settle --corner ss_cold --schematic`), and in 120.3 ns against 115.6 ns on the extraction (sign-off run). The segment's forty fingers put their drain junctions and gate-drain overlap on vout while idle. A scratch copy with the segment removed gave 99.6 ns, and one with a plain 0.35 pF capacitor in its place 104.6 ns, so the slowing is the segment's capacitance on vout, which the class-A sink must discharge on the falling edge. A series switch in the segment's drain would carry 270 uA in range 1 and add as much capacitance of its own, so the segment was left as it is. The switched C_C unit's idle plate was first held at vss, which put the unit's 0.3 pF on vout as well and took the edge to 110.8 ns on the schematic. The idle plate is now tied to vout, so both plates of the idle unit sit on vout. Every range 0 row still holds.
 
 ## Operating point on the detector's equilibrium despite the nodeset
 
