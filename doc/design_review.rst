@@ -106,4 +106,4 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - The pin range and a configuration for each drawn leaf would take CI past 30 minutes.
      - medium
      - Each drawn leaf costs about half a minute, and the pin range's 40 seeds run in CI only while CI stays within 27 minutes.
-     - The clean-clone CI wall time is recorded with each landing. With range 1 and its 40 seeds, ``.ci/run`` on a clean clone took 24 min 48 s on the 8-core machine (``make test`` 1483 s, of which the macro's spec took 900 s and its faults 536 s), within 27 minutes, so the 40 seeds of range 1 run in CI.
+     - The clean-clone CI wall time is recorded with each landing. With range 1 and its 40 seeds, ``.ci/run`` on a clean clone took 23 min 19 s on the 8-core machine (``make test`` 1396 s, of which the macro's spec took 841 s and its faults 512 s), within 27 minutes, so the 40 seeds of range 1 run in CI.
