@@ -132,7 +132,7 @@ A schematic run of the offset bench at ss_cold (`signoff run --only spec` with s
 
 ## Loop gain rejected at the pin's resonance
 
-The first loop gain runs with the 50 pF pin model failed in the post script. At 40 points a decade the phase turned by 98 to 113 degrees between two points near 1.6 GHz, where the pad resonates with the bond wire, and on the core before range 1 was drawn |T| rose 0.3 to 2.4 dB above unity there (extracted, range 0), which the measurement rejected as a second crossing. The sweep now has 200 points a decade, and the measurement reports the peak and every later unity crossing with its own phase margin, with pm_deg the least of them. On the present core the peak stays 1.5 to 4.6 dB below unity in range 1, and in range 0 with the pin it rises up to 1.0 dB above unity at tt and ss_cold, where the two later crossings keep 67 to 96 degrees of margin (sign-off run, extracted).
+The first loop gain runs with the 50 pF pin model failed in the post script. At 40 points a decade the phase turned by 98 to 113 degrees between two points near 1.6 GHz, where the pad resonates with the bond wire, and on the core before range 1 was drawn |T| rose 0.3 to 2.4 dB above unity there (extracted, range 0), which the measurement rejected as a second crossing. The sweep now has 200 points a decade, and the measurement reports the peak and every later unity crossing with its own phase margin, with pm_deg the least of them. On the present core the peak stays 1.5 to 4.6 dB below unity in range 1, and in range 0 with the pin it rises up to 1.0 dB above unity at each corner for at least one input level, where the two later crossings keep 67 to 96 degrees of margin (sign-off run, extracted).
 
 ## Body terminals of the C_C switches on a local net
 
