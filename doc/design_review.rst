@@ -80,7 +80,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
    * - B1
      - A second bias range for a 50 pF external pin, with 2.3 times the output transconductance, lowers the -180 degree point by 22 to 24% from range 0 at 20 pF, because node B's capacitance is mostly the driver's gate and grows with it. At the crossing of ss transistors with low res and cap the phase margin falls to 54.9 degrees and the gain margin to 10.0 dB on the schematic.
      - high
-     - Range 1 keeps the driver at 80/0.3, so node B gains no load, and adds a second output sink segment of forty 20 um fingers on vbo with its own bias unit (the output current rises from about 200 to 470 uA at tt) and a 0.3 pF C_C unit switched from node A by a 2/0.15 NMOS, with its idle plate tied to vout in range 0. The unit was sized on the schematic with the pin model, by runs at 0, 0.2, 0.3 and 0.4 pF at ff with -40 C and at ss_cold, not on the nodal model. With the pin at ff with -40 C the gain margin is 10.25 dB with the unit and 9.59 dB with it left out (the planted fault), and the ugb at ss_cold is 10.57 MHz (extracted). Its zero lies at 82 to 105 GBW, and in range 0 the switch adds 2.0 fF of drain to node A on the schematic and 1.0 fF of wiring and coupling in the extraction.
+     - Range 1 keeps the driver at 80/0.3, so node B gains no load, and adds a second output sink segment of forty 20 um fingers on vbo with its own bias unit (the output current rises from about 200 to 480 uA at tt, model bench, extracted) and a 0.3 pF C_C unit switched from node A by a 2/0.15 NMOS, with its idle plate tied to vout in range 0. The unit was sized on the schematic with the pin model, by runs at 0, 0.2, 0.3 and 0.4 pF at ff with -40 C and at ss_cold, not on the nodal model. With the pin at ff with -40 C the gain margin is 10.25 dB with the unit and 9.59 dB with it left out (the planted fault), and the ugb at ss_cold is 10.57 MHz (extracted). Its zero lies at 82 to 105 GBW, and in range 0 the switch adds 2.0 fF of drain to node A on the schematic and 1.0 fF of wiring and coupling in the extraction.
      - The range 1 rows of the loopgain bench at every corner with 20 pF and with the pin model, the own row gain_margin_pin_range1_ff_cold at ff with -40 C, and the planted fault cc_switch_polarity_swapped, which fails that row with 9.59 dB (``signoff run``, extracted). The stage-1 block bench prints the switch's on-resistance and the unit's zero in range 1. Range 1 at the crossings was run with ``make crossings`` (crossing records).
    * - B2
      - A cascoded mirror alone leaves 70.7 dB of DC gain at ff_hot with vin = 0.15 V, because M_B over the low resistance of node A gives node B only about 1.4 MOhm looking down, and 0.6 to 0.75 mV of offset with no mismatch from V(B) - V(m) acting through M_B and M_B'.

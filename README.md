@@ -101,7 +101,7 @@ The sign-off command labels the netlist of every row "schematic" in spec/values.
 
 The range pin selects the load. With range = 0 the macro drives 2 to 20 pF on chip, as above. With range = 1 it drives an external pin of up to 50 pF: the output stage switches in a second sink segment, and C_C grows by a switched unit. range may change only while en is low.
 
-The second segment is forty more 20 um fingers of the output sink, with its gate switched between vbo and vss by two small NMOS switches. The bias block adds a matching unit on vbo in range 1 (two PMOS units into 4/3 of a sink finger), so the segment runs at the first segment's current density and the sink gate line stays as stiff against twice its gate load. The driver's current rises from about 200 to 470 uA at tt. The driver keeps its size, because node B's capacitance is mostly the driver's gate, so a wider driver would raise C_B along with its g_mL. The larger current lowers node B towards the mirror node, so range 1 has less systematic offset than range 0. The switched C_C unit is a 0.3 pF MIM unit in C_C's column, joined to node A by a 2/0.15 NMOS on its node A side. In range 0 a second switch ties its idle plate to vout, so that both plates sit on vout and the unit loads neither node. Held at vss instead, it slowed the falling edge at ss_cold by about 4 ns (schematic). Its zero lies 82 to 105 GBW out, and in range 0 the switch adds 2.0 fF of drain to node A (stage-1 block bench, schematic) and 1.0 fF of wiring and coupling (`make nets`). With the pin at ff and -40 C the gain margin is 10.25 dB with the unit and 9.59 dB with it left out, and the unit is kept at 0.3 pF because the ugb with the pin at ss_cold is 10.57 MHz with it (sign-off run, and a run of the planted fault's patched copy, extracted).
+The second segment is forty more 20 um fingers of the output sink, with its gate switched between vbo and vss by two small NMOS switches. The bias block adds a matching unit on vbo in range 1 (two PMOS units into 4/3 of a sink finger), so the segment runs at the first segment's current density and the sink gate line stays as stiff against twice its gate load. The driver's current rises from about 200 to 480 uA at tt and vin = 0.65 V (model bench, extracted). The driver keeps its size, because node B's capacitance is mostly the driver's gate, so a wider driver would raise C_B along with its g_mL. The larger current lowers node B towards the mirror node, so range 1 has less systematic offset than range 0. The switched C_C unit is a 0.3 pF MIM unit in C_C's column, joined to node A by a 2/0.15 NMOS on its node A side. In range 0 a second switch ties its idle plate to vout, so that both plates sit on vout and the unit loads neither node. Held at vss instead, it slowed the falling edge at ss_cold by about 4 ns (schematic). Its zero lies 82 to 105 GBW out, and in range 0 the switch adds 2.0 fF of drain to node A (stage-1 block bench, schematic) and 1.0 fF of wiring and coupling (`make nets`). With the pin at ff and -40 C the gain margin is 10.25 dB with the unit and 9.59 dB with it left out, and the unit is kept at 0.3 pF because the ugb with the pin at ss_cold is 10.57 MHz with it (sign-off run, and a run of the planted fault's patched copy, extracted).
 
 The loopgain and settle decks model the external pin rather than a bare capacitor: 2 pF of pad and ESD at vout, then 0.5 Ohm and 3 nH of bond wire and package, then 48 pF on the board (`pin = 1`). The pad resonates with the wire near 1.5 to 1.6 GHz and gives |T| a second peak there. In range 1 it stays 1.5 to 4.6 dB below unity. In range 0 with the pin it rises up to 1.0 dB above unity at each corner for at least one input level, so |T| crosses unity twice more there, with 67 to 96 degrees of margin at those crossings (sign-off run, extracted). The loop gain measurement reports that peak (peak_db, peak_mhz, peak_deg) and every later unity crossing with its own phase margin (pm_second_deg, crossings), and pm_deg is the least margin over all crossings. The loop gain is swept at 200 points a decade, because the phase turns by up to 113 degrees between points of a 40-point sweep at the resonance. With range left at 0 and the pin attached, the loop keeps at least 55.3 degrees (own row phase_margin_pin_range0, limit 40 degrees), but the gain margin falls to 9.66 dB at ff_hot, and the falling edge into the pin settles in 232 ns at tt and 328 ns at ss_cold, because one sink segment slews 50 pF at only 2.2 V/us there (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). Set range = 1 for the pin.
 

@@ -138,7 +138,9 @@ range selects the load range in every mode and may change only while en is low:
 | range | Load | Output stage | C_C |
 |---|---|---|---|
 | 0 | 2 to 20 pF on chip | one sink segment, about 200 uA at tt | 2.2 pF |
-| 1 | external pin of up to 50 pF, or 2 to 20 pF | two sink segments, about 470 uA at tt | 2.5 pF, a 0.3 pF unit switched in |
+| 1 | external pin of up to 50 pF, or 2 to 20 pF | two sink segments, about 480 uA at tt | 2.5 pF, a 0.3 pF unit switched in |
+
+The output stage currents are those of the model bench at vin = 0.65 V (extracted), and C_C is the schematic value.
 
 A low en powers the analog blocks down at once and removes the sequencer's supply, and the isolation gates hold ready and the clamp low and on. clk may keep running while the macro is disabled, and the sequencer's clock stops by itself once ready is high. While on, a dip of bias_ok shorter than about 1 us (0.88 to 1.64 us over the crossings of the ranges) is ignored (switches block bench, schematic), so a fast supply step never resets the sequencer.
 
@@ -159,7 +161,7 @@ While the clamp is on, vout stays within 1.1 mV (ss_cold) to 4.7 mV (ff_hot) of 
 ## Limits of use
 
 - Load in range 0: 2 to 20 pF on vout. The phase margin is lowest with 20 pF at ff_hot (68.3 degrees) and the gain margin with 20 pF at ss_cold (11.8 dB), both at vin = 0.15 V (sign-off run, extracted). At the crossing of ff with -40 C the gain margin falls to 10.3 dB (own row gain_margin_ff_cold).
-- Load in range 1: an external pin of up to 50 pF as in the pin model, or 2 to 20 pF on chip. With the pin the ugb is lowest at ss_cold (10.6 MHz), the phase margin at ff_hot (69.0 degrees) and the gain margin at ff_hot (11.8 dB), and at the crossing of ff with -40 C the gain margin falls to 10.25 dB (sign-off run, extracted). Range 1 draws 680 uA at tt against 407 uA in range 0.
+- Load in range 1: an external pin of up to 50 pF as in the pin model, or 2 to 20 pF on chip. With the pin the ugb is lowest at ss_cold (10.6 MHz), the phase margin at ff_hot (69.0 degrees) and the gain margin at ff_hot (11.8 dB), and at the crossing of ff with -40 C the gain margin falls to 10.25 dB (sign-off run, extracted). Range 1 draws 680 uA at tt against 407 uA in range 0 (rows quiescent_range1 and quiescent, sign-off run, extracted).
 - Range: set it before en rises and change it only while en is low. A pin of 50 pF driven in range 0, a wrongly set range, stays stable with at least 55.3 degrees of phase margin at the sign-off corners (own row phase_margin_pin_range0, the least over every unity crossing) and 48.4 degrees at the worst crossing (ss transistors with low res and cap), but its gain margin falls to 9.7 dB at ff_hot and its falling edge settles in 232 ns at tt and 328 ns at ss_cold, beyond the 250 ns of the settling rows (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). In range 1 with 2 or 10 pF on chip the loop keeps at least 77.6 degrees and 15.7 dB, and the ugb falls to 10.4 MHz at ss_cold (`signoff sim signoff/nevbuf.toml loopgain --corner CORNER --samples 0 --at range=1 --at cload=2p,10p --at pin=0 --at vin=0.15,0.65`, extracted). Settling in range 1 with an on-chip load was not run.
 - Source impedance: up to 2 kOhm at vin. Every figure was taken through 2 kOhm.
 - Input range: 0.15 to 0.65 V. At vin = 0.65 V and ss_cold the input pair's tail has the least headroom, and at vin = 0.15 V and ff_hot the node A window and the output sink have the least.

@@ -145,3 +145,11 @@ With the second sink segment added, the falling edge at ss_cold in range 0 settl
 ## Operating point on the detector's equilibrium despite the nodeset
 
 With range 1's devices added, the schematic offset run over 200 seeds at ss_cold (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200 --schematic`) returned -400 mV in sample 130. Its operating point had det at 0.63 V, bias_ok low and vbnc at vss, the same unstable equilibrium that sample 21 once found. Dynamic gmin stepping failed there and true gmin stepping converged to that point, through the .nodeset of det. Added .nodesets of bias_ok and okb in a scratch copy gave the same point. The other 199 samples give a sigma of 1.63 mV. The sign-off's 40 seeds on the extraction do not reach the sample. This is not fixed: a bench that settles from a transient would avoid the solver's point, and a start-up whose detector has no such equilibrium would remove it.
+
+## Node A's routes over budget with the unit's switch
+
+The switch of range 1's C_C unit, its via stack and its metal 4 stub added about 0.44 fF to node A's routes, which then came to 30.006 fF against the 30 fF budget of `make nets`. Node A's metal 4 C_C strap was narrowed from 1.0 to 0.5 um and its metal 4 line to the pair from 0.4 to 0.3 um, which gave back 0.26 fF. Node A's routes are now 29.7 fF.
+
+## Idle plate's strap against capm.11
+
+The first strap that tied the idle unit's plate to vout ran on metal 3 into the unit's bottom plate next to its MIM top plate, and Magic's rules reported three capm.11 errors (MiM cap spacing to unrelated metal 3 under 1.34 um). The strap now runs on metal 2 just above the column's top unit to the bottom plates' metal 3 join at the column's far edge, and drc passes in the core's configuration.
