@@ -9,7 +9,7 @@ YOSYS ?= yosys
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all seq layout nets test pytest signoff crossings plots clean
+.PHONY: all seq layout nets test pytest signoff crossings outside-ci plots clean
 
 all: seq layout
 
@@ -23,21 +23,27 @@ build/nevbuf_seq.json: rtl/nevbuf_seq.sv flow/synth_seq.tcl $(KIT_LIB)
 build/nevbuf_seq.spice: build/nevbuf_seq.json flow/seq_spice.py $(KIT_SPICE)
 	$(PYTHON) flow/seq_spice.py build/nevbuf_seq.json $@ --kit $(KIT_SPICE)
 
-# core layout, drawn in batch Magic from the kit's device generators
+# layouts of the drawn leaves, each drawn in batch Magic from the kit's device generators in a
+# folder of its own, so that the generators' subcells of one cell never overwrite another's
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := nevbuf_bias nevbuf_core nevbuf_pdsw
 
-layout: build/layout/nevbuf_core.gds
+layout: $(LEAVES:%=build/layout/%.gds)
 
-build/layout/nevbuf_core.gds: layout/nevbuf_core.tcl
-	mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nevbuf_core.tcl </dev/null > magic.log 2>&1 \
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	rm -f $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
-	test -s $@
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
-# wiring capacitance of nodes A, B, the mirror node, the mirror cascodes' sources and the switched unit's plate, from the core's extraction
+# wiring capacitance of nodes A, B, the mirror node, the mirror cascodes' sources and the switched unit's plate, from the core's extraction,
+# and of the bias lines in each drawn leaf
 nets: layout
 	signoff extract signoff/nevbuf_core.toml nevbuf_core
+	signoff extract signoff/nevbuf_bias.toml nevbuf_bias
+	signoff extract signoff/nevbuf_pdsw.toml nevbuf_pdsw
 	$(PYTHON) layout/net_caps.py
 
 # tests and sign-off
@@ -81,6 +87,17 @@ crossings: all
 	    tail -n 3 build/crossings.log; \
 	  done; \
 	done; exit $$status
+
+# the project's own rows that run outside CI (benches/outside_ci.toml): range 1's settling over 40
+# mismatch seeds at ss_cold, with range 0's seeds beside them, and the supply steps at every corner;
+# the record goes to build/outside_ci.log
+outside-ci: all
+	@rm -f build/outside_ci.log
+	@status=0; \
+	  signoff sim benches/outside_ci.toml settle --corner ss_cold --samples 40 >> build/outside_ci.log 2>&1 || status=1; \
+	  signoff sim benches/outside_ci.toml droop >> build/outside_ci.log 2>&1 || status=1; \
+	  grep -E '^row ' build/outside_ci.log; \
+	  if grep -E '^row ' build/outside_ci.log | grep -qvE '^row [a-z0-9_]+, met'; then status=1; fi; exit $$status
 
 # datasheet curves from runs of the sign-off command, outside CI; the PNG files are committed
 plots: all

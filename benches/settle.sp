@@ -42,9 +42,11 @@ cboard board 0 48p
 .options reltol=1e-4
 
 * start from the bias's on state
-* The bias detector has an unstable equilibrium with bias_ok low, which the operating point
-* can land on with some mismatch draws, so det is steered to its on level.
-.nodeset v(xdut.xbias.det)=0
+* The bias detector has an unstable equilibrium, which the operating point can land on with
+* some mismatch draws even through a nodeset. From there det drifts to its on level within
+* about 0.5 us and moves the bias lines during the steps, so det is held at its on level for
+* the operating point and let go at the start of the transient.
+.ic v(xdut.xbias.det)=0
 
 .control
 save v(vout) v(vin)

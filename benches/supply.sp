@@ -10,7 +10,7 @@ nevbuf supply current enabled and disabled, sequencer included
 .include circuits/nevbuf_comp.spice
 .include circuits/nevbuf_output.spice
 .include circuits/nevbuf_pdsw.spice
-.param vdd=1.8 cload=10p clkamp=1 range=0
+.param vdd=1.8 cload=10p range=0
 
 * supply and enable, off after 4 us
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ ven enable 0 pwl(0 0 0.2u 0 0.202u {vdd} 4u {vdd} 4.002u 0)
 ren enable en 1k
 
 * 16 MHz clock, 1 kOhm, 2 ns edges
-vclk clksrc 0 pulse(0 {clkamp*vdd} 0 2n 2n 29.25n 62.5n)
+vclk clksrc 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
 rclk clksrc clk 1k
 
 * count = 4
@@ -49,13 +49,5 @@ let idd_on = -1e6*ion
 let idd_off = -1e9*ioff
 echo "idd_on_ua = $&idd_on"
 echo "idd_off_na = $&idd_off"
-
-* clock held low
-alterparam clkamp=0
-reset
-tran 0.5n 7u
-meas tran iheld avg i(vdd) from=6u to=7u
-let idd_held = -1e9*iheld
-echo "idd_off_held_na = $&idd_held"
 .endc
 .end

@@ -15,7 +15,7 @@ xmn1 nl nl vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=
 * K = 4 against xmn1
 xmn2 vbp nl nr vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=4 ad=8.12 as=12.18 pd=1.16 ps=29.74
 * R_b sets 4.5 uA at tt
-xrb nr vss vss sky130_fd_pr__res_high_po w=1.41 l=55
+xrb nr vss vss sky130_fd_pr__res_high_po_1p41 l=55
 
 * supply coupling of vbp
 * 0.5 pF, about half of vbp's gate load, holds the PMOS V_SG through a fast supply step
@@ -33,13 +33,16 @@ xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=4 nf=6 ad=12.18 as=16.24 pd=
 xmp3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four PMOS units, 18 uA
 xmn3 vbnc vbnc nc vss sky130_fd_pr__nfet_01v8 w=32 l=0.55 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ four 8/0.55 fingers of M_B at 4.5 uA each
 * R_c puts node A near 0.28 V at tt, clear of the sinks' V_DS,sat, and tracks it with temperature
-xrc nc vss vss sky130_fd_pr__res_high_po w=0.69 l=33
+xrc nc vss vss sky130_fd_pr__res_high_po_0p69 l=33
 * 2.8 pF holds the line against the kick through the cascode gates, which would otherwise
 * recover through R_c and leave a slow tail in the settling
 * It also sets the wake-up ramp. Node A follows nc, which charges from the replica current
 * through R_c once the hold lets go, so vbnc comes within 2% of its final level 98 to 156 ns
 * after bias_ok, and node A moves slowly enough for the clamps to hold vout.
-xcnc nc vss sky130_fd_pr__cap_mim_m3_1 w=37.3 l=37.3
+* Two units of 26.375 um keep the area of one 37.3 um plate, which the MIM generator cannot draw
+* over 30 um; their extra edge adds about 0.4%.
+xcnc1 nc vss sky130_fd_pr__cap_mim_m3_1 w=26.375 l=26.375
+xcnc2 nc vss sky130_fd_pr__cap_mim_m3_1 w=26.375 l=26.375
 
 * hold the cascode gates at vss until bias_ok
 * M_B stays off while the start-up kick runs, so node B's pull-up cannot lift node A. Its
@@ -68,7 +71,7 @@ xrangen range_n range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 * mirror cascode gate, replica of one cascode finger below I R_p
 * two sink units, 9 uA; R_p leaves the mirror 0.1 V of margin at ss_cold and puts vbpc near
 * 0.14 V there, still above the sink's V_DS,sat
-xrp vdd pc vdd sky130_fd_pr__res_high_po w=0.69 l=85
+xrp vdd pc vdd sky130_fd_pr__res_high_po_0p69 l=85
 xmpc vbpc vbpc pc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one 12/0.5 finger of the cascodes
 xmnpc vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=2 ad=4.06 as=8.12 pd=0.58 ps=29.16 $ two units, as xmn6
 

@@ -60,7 +60,7 @@ Xcharge_n_bot charge_stack en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0
 * charge, reset and hold
 Xcharge hold charge_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fills the hold node in a few ns
 Xreset hold en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties it in a few ns
-Xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF and the Schmitt gates hold about 1.2 us
+Xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF and about 37 fF of drawn wiring, so the Schmitt gates hold about 1.9 us at tt
 
 * discharge on the bias
 Xbias_sink hold vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W/L 1/67 of the vbn reference, about 85 nA

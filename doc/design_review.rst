@@ -96,7 +96,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - Both circuit faults patch the bias block's schematic. Once the bias is drawn every bench simulates its extraction, so neither fault would be caught.
      - medium
      - Move the faults into the bias's layout script with a build step that draws it again, or into a part that stays schematic.
-     - Not built yet. The bias is still schematic, so both faults still reach their rows (power_down and settle_fall in ``signoff run``).
+     - Both patches now change the bias's schematic and layout/nevbuf_bias.tcl alike, and their [[fault]] entries rebuild the layouts with ``make layout``, so LVS still matches and each bench simulates the faulty extraction. In ``signoff run signoff/nevbuf.toml`` on the three drawn leaves, the start-up fault is caught by power_down at 73.5 uA (ff_hot) and the starved sink by settle_fall at 526.7 ns (ss_cold). The model bench on the patched copy of the second (``signoff sim signoff/nevbuf.toml model --corner tt``) reads an output sink current of 34.8 uA instead of 200.8 uA, and the model's falling edge takes 313.7 ns instead of 95.2 ns.
    * - M2
      - Range 1 with a 0.44 pF C_C unit and two tail units: g_mi rises 29% in weak inversion while M_B's current falls, so g_mB/g_mi drops to 4.3 to 4.5 at ff_hot, and a C_C unit alone leaves 9.6 to 9.8 dB of gain margin at ff with -40 C against the cost of a larger driver.
      - misses a row

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-# Generates doc/nevbuf_core_layout.png from build/layout/nevbuf_core.gds
+# Generates doc/CELL_layout.png from build/layout/CELL.gds for each drawn leaf
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -8,8 +9,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "nevbuf_core.gds"
-PNG = ROOT / "doc" / "nevbuf_core_layout.png"
+CELLS = ["nevbuf_bias", "nevbuf_core", "nevbuf_pdsw"]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 1000
 
@@ -29,15 +29,15 @@ SHOWN = {
 }
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"error: {GDS} is missing, run make layout first")
-    if not LAYER_PROPERTIES.is_file():
-        sys.exit(f"error: {LAYER_PROPERTIES} is missing")
+def plot(cell):
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    png = ROOT / "doc" / f"{cell}_layout.png"
+    if not gds.is_file():
+        sys.exit(f"error: {gds} is missing, run make layout first")
 
-    print(f"reading {GDS}")
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
 
@@ -53,12 +53,22 @@ def main():
     if shown == 0:
         sys.exit("error: none of the drawn layers is in the layer properties")
 
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
     height = round(WIDTH * box.height() / box.width())
     print(f"drawing {box.width():.1f} um by {box.height():.1f} um at {WIDTH} by {height} pixels")
-    view.save_image(str(PNG), WIDTH, height)
-    print(f"wrote {PNG} ({PNG.stat().st_size // 1024} kB)")
+    view.save_image(str(png), WIDTH, height)
+    print(f"wrote {png} ({png.stat().st_size // 1024} kB)")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=CELLS, help="drawn leaves to plot")
+    args = parser.parse_args()
+    if not LAYER_PROPERTIES.is_file():
+        sys.exit(f"error: {LAYER_PROPERTIES} is missing")
+    for cell in args.cells:
+        plot(cell)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "nevbuf_core.spice"
-LAYOUT = ROOT / "build" / "layout"
+LEAVES = ["nevbuf_bias", "nevbuf_core", "nevbuf_pdsw"]
+BIAS_LINES = ["vbp", "vbn", "vbnc", "vbpc", "vbo"]
+LAYOUT = ROOT / "build" / "layout" / "nevbuf_core"
 
 # extracted name: (layout label, budget for the routes in fF)
 NETS = {
@@ -179,6 +181,23 @@ def generator_totals():
         return net_totals(work / "generators.spice")
 
 
+def bias_lines():
+    """Print the wiring capacitance of each bias line in every drawn leaf that carries it."""
+    shares = {}
+    for cell in LEAVES:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            fail(f"{path} is missing, run signoff extract first")
+        shares[cell] = net_totals(path)
+    print("bias lines, capacitors of each extraction in fF")
+    print(f"{'net':<12}" + "".join(f"{cell:>14}" for cell in LEAVES) + f"{'sum':>10}")
+    for net in BIAS_LINES:
+        values = [shares[cell].get(net, 0.0) for cell in LEAVES]
+        if values[0] == 0.0 or values[1] == 0.0:
+            fail(f"net {net} is missing from the bias's or the core's extraction")
+        print(f"{net:<12}" + "".join(f"{value:>14.1f}" for value in values) + f"{sum(values):>10.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print the capacitance of nodes A, B, the mirror node, the mirror cascodes' sources and the switched C_C unit's plate, and the share of the routes.")
     parser.add_argument("netlist", nargs="?", type=Path, default=EXTRACTED)
@@ -213,6 +232,7 @@ def main():
     if over:
         fail("routes over budget on " + ", ".join(over))
     print("every route share is within its budget")
+    bias_lines()
 
 
 if __name__ == "__main__":

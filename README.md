@@ -124,6 +124,30 @@ The core measures 144.9 um by 136.1 um (19,725 um2, nevbuf_core.area_um2 in `sig
 
 The devices' share of node A includes about 95 fF between the MIM plates. The switch of the range 1 unit, its vias and the unit beside the top plate add 1.0 fF to node A, 0.44 fF of it in routes, and the C_C strap on metal 4 was narrowed from 1.0 to 0.5 um to keep node A's routes within 30 fF. Node B carries only the output cascode's four inner drain stripes, so it is lighter than the mirror node.
 
+## Layout of the bias and the switches
+
+![nevbuf_bias layout](doc/nevbuf_bias_layout.png)
+
+The bias measures 113.55 um by 124.0 um (14,080 um2, nevbuf_bias.area_um2 in `signoff run signoff/nevbuf_bias.toml`). It sits west of the core in the macro's floorplan, with its bias lines leaving on metal 1 at its east edge and en, range and bias_ok on metal 2 at its south edge. The resistors stand in a column on the west side, R_p in an n-well of its own and R_b and R_c each between two dummy strips of their width, under the two MIM capacitors. Five device rows fill the rest. The PMOS row holds every 8/1 source from vbp as fingers of one unit (D, xtdp, xmp5, xmp1, xmp2, xmp3, xmp6, xbst, xmp4r, D), with the beta multiplier's two devices in the middle, and the 12/1 source of vbo beside it with room to grow. The K = 4 row is D 2 1 2 D in 14/4 units. The replicas of M_B, of the mirror cascode and of the output sink are drawn with the fingers of the devices they copy and end their rows on the east side. The 37.3 um hold capacitor of the cascode gate line is two 26.375 um units, because the kit's MIM generator stops at 30 um.
+
+![nevbuf_pdsw layout](doc/nevbuf_pdsw_layout.png)
+
+The switches measure 145.0 um by 80.0 um (11,600 um2, nevbuf_pdsw.area_um2 in `signoff run signoff/nevbuf_pdsw.toml`). They sit under the core, with the sequencer's routed block to their east. The logic runs in one band along the north edge, with the pull-up under node B's port and the clamp under vout's, so both wires stay short. The six decoupling units sit on one metal 3 bottom plate on vss, and the eight headers are drawn as 64 fingers of 5/0.5 in four rows at the east edge, their drains on a metal 4 sheet that joins the units' top plates and the vdd_seq port. en, bias_ok and vbn enter on metal 3 at the west edge, and rst_n, unclamp_raw and ready_raw leave on metal 3 at the east edge.
+
+In each cell's configuration drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass, and its row holds on its extraction (doc/block_benches.md). A planted slip in the bias (tests/faults/bias_dummy_on_signal.patch) moves one stripe of a dummy of the K = 4 row onto nl, and lvs refuses it. Antenna and density rules are not run in either cell.
+
+`make nets` also prints the wiring capacitance of the bias lines in each leaf's extraction (every capacitor on the net, to the rails and to other nets). From `make nets` of this revision:
+
+| Line | Bias | Core | Switches | Sum |
+|---|---|---|---|---|
+| vbp | 156.1 fF | 11.0 fF | | 167.1 fF |
+| vbn | 109.3 fF | 158.5 fF | 25.9 fF | 293.7 fF |
+| vbnc | 63.4 fF | 25.1 fF | | 88.5 fF |
+| vbpc | 45.0 fF | 23.3 fF | | 68.3 fF |
+| vbo | 69.7 fF | 56.4 fF | | 126.1 fF |
+
+The straps between the cells are not drawn yet. nevbuf_analog.spice carries an estimate for each, from the distance between the ports in the planned floorplan at about 0.2 fF/um, and the benches simulate those estimates with the three extractions. vbn's track in the switches runs beside en and bias_ok, so 10.1 fF of its 25.9 fF there couples to en and 6.5 fF to bias_ok, against the line's 10 pF of gates.
+
 ## Model
 
 model/nevbuf/model.py is the amplifier's model. It follows Eqs. (1) to (17) of Aminzadeh and Lotfi, Section 2, and extends Eq. (1) with the nodes that this single-ended stage adds: node A's pole, node A', the mirror node and the sources of the two mirror cascodes (cm and cb), the tail node with the input devices' gate capacitance, the input devices' and the driver's gate-drain capacitance, and the output sink's gate line, which loads the output as a series RC branch. A large-signal step adds the pair's steering of the tail current, the driver's cut-off, its output conductance, which goes with its current, and the triode regions of the mirror cascode and the mirror device, which stop node B. The model gives the loop gain and its margins, xi, xi' and omega'n by Eqs. (7), (12) and (14), the phase margin by Eq. (16), each edge's slew limit and settling time, the open-loop DC gain from the devices' output conductances, the input offset with no mismatch, and the input offset sigma from the pair, sinks, mirror and cascodes with the kit's threshold mismatch slopes. The output noise is integrated from a .noise run of the whole buffer by model/nevbuf/noise.py. ngspice's devices are silent in transient, so the noise figure is an estimate from .noise.
@@ -208,11 +232,11 @@ After en rises, the bias starts and raises bias_ok. The sequencer leaves reset t
 | circuits/ | one hand-written SPICE subcircuit a block, nevbuf_core.spice (stage 1, compensation, output), nevbuf_analog.spice (core, bias, switches, wire loads) and nevbuf.spice (adds the sequencer) |
 | rtl/ | the sequencer's SystemVerilog, its self-checking bench, its reset test and the script that runs them |
 | flow/ | the sequencer's Yosys script, the script that writes its kit-cell SPICE netlist, and the OpenROAD flow script with its configuration, SDC and timing scripts |
-| layout/ | the core's Magic Tcl layout script and the script that reads its net capacitances |
+| layout/ | the Magic Tcl layout scripts of the bias, the core and the switches, their shared geometry helpers, and the script that reads their net capacitances |
 | benches/ | ngspice decks of the sign-off rows, their post scripts under benches/post/, the model bench (model.py), block benches under benches/blocks/, and the crossing corners that `make crossings` runs |
 | model/ | package nevbuf: measurement code, the amplifier model, the model bench and the noise integration |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the macro's configuration (kind models) and the drawn core's (kind analog), their locked limits files and the pending list |
+| signoff/ | the macro's configuration (kind models), one configuration of kind analog for each drawn leaf, the locked limits files and the pending list |
 | doc/ | datasheet, design review table, design failure notes, block bench and crossing records, and the PNG plots with the scripts that draw them |
 
 ## Running
@@ -232,6 +256,6 @@ Run the tests and the whole sign-off, as CI does:
 make test
 ```
 
-`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the core in batch Magic and writes build/layout/nevbuf_core.gds, and `make all` does both. `signoff sim ... --schematic` simulates the core from its schematic instead of its extraction. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log, and `make crossings CROSSING_BENCHES=loopgain` runs the loop gain of both ranges alone. `python3 doc/plot_layout.py` draws the layout plot again from build/layout/nevbuf_core.gds, and `make plots` runs doc/plot_curves.py, which simulates the loopgain, settle and wake benches with `signoff sim` (about 6 minutes) and draws the datasheet's five curves again. Its `--schematic` option is for trials, and the curves that it then draws name the option in their footer. `signoff sim signoff/nevbuf.toml model --corner tt` runs the model bench alone (about 1 minute), with `--at range=1 --at pin=1` in range 1 with the pin, and `python3 rtl/run_bench.py seq_bench --work DIR` and `python3 flow/seq_flow.py --work DIR` run the sequencer's bench and flow outside the sign-off.
+`make test` runs pytest, `make nets` and then `signoff run` on every configuration in signoff/. `make seq` synthesises the sequencer to sky130_fd_sc_hd cells and writes build/nevbuf_seq.spice, which the wake, supply and droop benches simulate at transistor level. `make layout` draws the bias, the core and the switches in batch Magic, each in a folder of its own, and writes build/layout/nevbuf_bias.gds, nevbuf_core.gds and nevbuf_pdsw.gds, and `make all` does both. `signoff sim ... --schematic` simulates the three leaves from their schematics instead of their extractions. `make crossings` runs the block benches once at the crossings of the ranges that the sign-off corners leave out, outside CI, and writes build/crossings.log, and `make crossings CROSSING_BENCHES=loopgain` runs the loop gain of both ranges alone. `python3 doc/plot_layout.py` draws the three layout plots again from those GDS files, and `make plots` runs doc/plot_curves.py, which simulates the loopgain, settle and wake benches with `signoff sim` (about 6 minutes) and draws the datasheet's five curves again. Its `--schematic` option is for trials, and the curves that it then draws name the option in their footer. `signoff sim signoff/nevbuf.toml model --corner tt` runs the model bench alone (about 1 minute), with `--at range=1 --at pin=1` in range 1 with the pin, and `python3 rtl/run_bench.py seq_bench --work DIR` and `python3 flow/seq_flow.py --work DIR` run the sequencer's bench and flow outside the sign-off.
 
 Raw files are read with spicelib's RawRead, with checks of the declared point count, the flags and the variable table added on top, because spicelib accepts some damaged files without complaint.

@@ -1,6 +1,6 @@
 # Block bench records
 
-The block benches under benches/blocks/ hold no locked rows. They are run with `signoff sim signoff/nevbuf.toml BENCH --corner CORNER` and their figures are recorded here. Every figure is from the schematic. The stage-1 figures come from `signoff sim signoff/nevbuf.toml stage1_op --schematic` on the circuits of the README's results table, since the bench reads device parameters that the extracted core renumbers.
+The block benches under benches/blocks/ hold no locked rows. They are run with `signoff sim signoff/nevbuf.toml BENCH --corner CORNER` and their figures are recorded here. The bias and switch figures come from the configurations of those drawn cells and are extracted. The stage-1 figures come from `signoff sim signoff/nevbuf.toml stage1_op --schematic` on the circuits of the README's results table, since the bench reads device parameters that the extracted core renumbers.
 
 ## First stage (stage1_op)
 
@@ -60,22 +60,42 @@ The unit's zero, 1 / (2 pi R_on C_unit), lies 82 to 105 GBW out, so the switch a
 
 The switch's drain is the only part of the unit on node A in range 0. It adds 2.0 fF at ss_cold and 1.7 fF at ff_hot to C_A on the schematic (C_A of 0.6321 against 0.6302 pF, and 0.5014 against 0.4997 pF, with the core before range 1 was added, both at vin = 0.65 V). The wiring that the layout adds is in `make nets`.
 
+## Bias start-up (bias_startup)
+
+The bench drives the bias alone from an enable step, with capacitors in place of the core's gate loads on the bias lines (vbn 10.1 pF, vbo 1.68 pF in range 0 and 3.91 pF in range 1, and 0.16 to 0.32 pF on the others). Those values are the small-signal capacitance that the extracted core puts on each line at its operating point at tt, with about 0.2 fF/um of strap added. It prints bias_ok's delay from en, which is the own row bias_start of the bias's configuration (at most 500 ns, the share of the wake budget that the bias has), and the time after which each line stays within 2% of its level at 3 us. The figures come from `signoff run signoff/nevbuf_bias.toml` of this revision, on the bias's extraction.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| bias_ok after en, range 0 (ns) | 105.5 | 125.9 | 88.7 | 500 |
+| bias_ok after en, range 1 (ns) | 105.3 | 125.7 | 88.6 | 500 |
+| vbp within 2% (ns) | 106.8 | 259.2 | 82.9 | |
+| vbn within 2% (ns) | 149.2 | 204.2 | 124.4 | |
+| vbnc within 2% (ns) | 234.2 | 418.2 | 241.4 | |
+| vbpc within 2% (ns) | 350.2 | 700.2 | 186.4 | |
+| vbo within 2%, range 0 (ns) | 121.2 | 128.7 | 100.4 | |
+| bias supply current, range 0 (uA) | 74.9 | 51.8 | 105.5 | |
+| bias supply current, range 1 (uA) | 83.7 | 57.9 | 118.0 | |
+
+vbnc ramps up on purpose after bias_ok, as the wake-up needs. vbpc sits near 0.14 V at ss_cold, so its 2% band is under 3 mV wide and it enters it last.
+
 ## Power-down switches (pdsw)
 
-The bench drives the block alone, with vbn from a diode-connected device, 60 uA pulling node B down, 20 pF on vout and a charge-pulse load on vdd_seq. It counts its own misses in `failures`. The figures come from `signoff sim signoff/nevbuf.toml pdsw --corner tt` on the circuits of the README's results table. The clamp is 16/0.5 um, about 130 Ohm, and adds 11.8 fF to vout.
+The bench drives the block alone, with vbn from a diode-connected device, 60 uA pulling node B down, 20 pF on vout and a charge-pulse load on vdd_seq. It counts its own misses in `failures`. The extracted figures come from `signoff run signoff/nevbuf_pdsw.toml` of this revision, whose own row pdsw_rst_n_rise (at most 50 ns) is the first line, and the schematic column from `signoff sim signoff/nevbuf.toml pdsw --corner tt --schematic`. The clamp is 16/0.5 um, about 130 Ohm. The hold node carries 36.8 fF of wiring beside its 64 fF capacitor in the drawn cell, so a bias_ok dip is held about half as long again as in the schematic.
 
-| Figure | tt | Bench limit |
-|---|---|---|
-| rst_n rise after bias_ok (ns) | 4.36 | 50 |
-| rst_n fall after en (ns) | 1.1 | 5 |
-| rst_n fall after bias_ok is held low (ns) | 1292 | at least 700 |
-| rst_n minimum during a 200 ns bias_ok dip (V) | 1.800 | 0.9 vdd |
-| rst_n fall with the bias dead (us) | 25.2 | 80 |
-| clamp, release low to vout under 1 mV (ns) | 17.3 | 1000 |
-| node B below vdd while clamped (mV) | 24.2 | 50 |
-| vdd_seq droop (%) | 2.98 | 5 |
-| disabled supply current (nA) | 0.095 | 10 |
-| failures | 0 | 0 |
+| Figure | Schematic, tt | tt | ss_cold | ff_hot | Bench limit |
+|---|---|---|---|---|---|
+| rst_n rise after bias_ok (ns) | 4.36 | 8.26 | 11.37 | 6.46 | 50 |
+| rst_n fall after en (ns) | 1.1 | 1.6 | 2.4 | 1.3 | 5 |
+| rst_n fall after bias_ok is held low (ns) | 1292 | 1915 | 2623 | 1512 | at least 700 |
+| rst_n minimum during a 200 ns bias_ok dip (V) | 1.800 | 1.775 | 1.594 | 1.956 | 0.9 vdd |
+| rst_n fall with the bias dead (us) | 25.2 | 31.1 | 50.7 | 20.9 | 80 |
+| clamp, release low to vout under 1 mV (ns) | 17.3 | 18.2 | 16.9 | 19.3 | 1000 |
+| node B below vdd while clamped (mV) | 24.2 | 26.0 | 33.7 | 21.9 | 50 |
+| capacitance on vout (fF) | 11.8 | 14.6 | 15.2 | 14.0 | |
+| capacitance on node B (fF) | 4.75 | 6.64 | 6.73 | 6.48 | |
+| vdd_seq droop (%) | 2.98 | 2.92 | 3.48 | 2.59 | 5 |
+| disabled supply current (nA) | 0.095 | 0.173 | 0.159 | 0.255 | 10 |
+| failures | 0 | 0 | 0 | 0 | 0 |
 
 ## Sequencer cells (seq_cells)
 

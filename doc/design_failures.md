@@ -153,3 +153,35 @@ The switch of range 1's C_C unit, its via stack and its metal 4 stub added about
 ## Idle plate's strap against capm.11
 
 The first strap that tied the idle unit's plate to vout ran on metal 3 into the unit's bottom plate next to its MIM top plate, and Magic's rules reported three capm.11 errors (MiM cap spacing to unrelated metal 3 under 1.34 um). The strap now runs on metal 2 just above the column's top unit to the bottom plates' metal 3 join at the column's far edge, and drc passes in the core's configuration.
+
+## Bias capacitor over the MIM generator's size
+
+The cascode gate line's hold capacitor of 37.3 um a side could not be drawn, because the kit's MIM generator stops at 30 um. It is now two units of 26.375 um a side with the same area, which their extra edge raises by about 0.4% to 2.82 pF. The schematic carries the two units, so LVS compares like with like.
+
+## Bias dummies dropped as shorted
+
+The first planted slip of the bias tied a whole dummy of the K = 4 row to nl, and LVS passed, because a dummy with every terminal on one net is dropped as shorted. Each dummy now has its gate on its outer stripe and each stripe on its own net, so the slip, which moves only the inner stripe to nl, leaves an off NMOS from nl to vss in the extraction, and lvs fails in the bias's configuration.
+
+## Open plate of the bias's second hold unit
+
+The first bias layout left the lower hold unit's top plate open. Its metal 3 riser started at the upper unit and ended at the nc track, above the lower unit's lead. The riser now spans both leads and the track.
+
+## Latch-up distance in the bias's sink row
+
+In the 27 um tall row of the output sink's replicas, n-diffusion in the middle of the row was just over 15 um from a p-tap, and Magic's rules reported LU.2. A tap strip now runs above every device row of the bias as well as below it.
+
+## Metal spacing of via pads on tight tracks
+
+In both new cells, via pads 0.26 um tall on 0.23 um metal 1 tracks left notches between pads of one net, and via pads on adjacent metal 3 tracks at a 0.65 um pitch came 0.25 um apart (m1.2, m3.2). The bias's metal 1 tracks are now 0.26 um wide, and the switches' metal 3 tracks are 0.4 um wide at a 0.7 um pitch.
+
+## Wide metal 4 beside the decoupling units
+
+The switches' metal 4 vdd_seq sheet and its strap to the decoupling units' top plates ran 0.31 to 0.34 um from the units' own metal 4 contact strips, and wide metal 4 needs 0.4 um (m4.5ab in Magic, met4.5a and met4.5b in the KLayout deck). They now sit 0.41 to 0.44 um away.
+
+## Short from vdd to node B in the switches
+
+The first vdd tie of the switches' logic band landed inside the pull-up on node B and crossed its drain bus, which LVS reported as a short of vdd to b. The search for the tie's place now starts at the band's west end.
+
+## Header tap inside the well edge
+
+The headers' n-tap sat 0.15 um inside the n-well's edge, where diff/tap.10 needs 0.18 um. It moved 0.05 um inwards.
