@@ -49,6 +49,10 @@ nets: layout
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# half as many jobs again as cores: each planted fault gets an equal share of the jobs, and the
+# power-down fault's three supply runs, the longest of them, then run at once
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 test: pytest nets signoff
 
 pytest:
@@ -60,8 +64,8 @@ signoff: all
 	@echo "open items in signoff/pending:"
 	@sed -e '/^[[:space:]]*#/d' -e '/^[[:space:]]*$$/d' signoff/pending
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  echo "signoff run $$config -j $(SIGNOFF_JOBS)"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	done; exit $$status
 
 # block benches at the crossings of the ranges, outside CI; the record goes to build/crossings.log.

@@ -185,3 +185,11 @@ The first vdd tie of the switches' logic band landed inside the pull-up on node 
 ## Header tap inside the well edge
 
 The headers' n-tap sat 0.15 um inside the n-well's edge, where diff/tap.10 needs 0.18 um. It moved 0.05 um inwards.
+
+## Settling sample on the detector's equilibrium
+
+With the three leaves drawn, sample 30 of the 40 settle seeds at ss_cold rose in 514.8 ns, and sample 23 of range 1's seeds in 683.8 ns. Their operating points had det at 0.63 V, the bias detector's unstable equilibrium, despite the .nodeset of det. During the run det fell to its on level over about 0.5 us and moved vbpc from 0.28 to 0.21 V and vbnc by 30 mV, so the rising step settled on moving bias lines. The settle bench now holds det at its on level with .ic for the operating point and lets it go at the start of the transient, and sample 30 then rises in 159.4 ns. The equilibrium itself is still there, so the benches that take an AC or DC operating point (loopgain, offset, psrr) keep only the .nodeset.
+
+## Sequencer miscounting with a 2 ns step cap
+
+To shorten CI, the supply, wake and droop decks were tried with a 2 ns cap on the time step instead of 0.5 ns. At tt and ss_cold every figure moved by less than 0.1% and the runs took half as long, but at ff_hot the transistor-level sequencer in the wake deck released the clamp at count = 4 as at count = 1, and the count = 0 run woke in 1.377 us instead of 1.564 us. The decks keep the 0.5 ns cap. The held-clock run of the supply deck became a deck of its own (benches/supply_held.sp), so that its rows and the power-down fault each run one transient.
