@@ -225,7 +225,7 @@ The worst setup slack is that of the 5 ns bound on the rst_n input, not of a reg
 | range | digital in | static, changed only while en is low | 0 for 2 to 20 pF on chip, 1 for an external pin of up to 50 pF |
 | ready | digital out | vdd levels | 1 only while vout is valid |
 
-After en rises, the bias starts and raises bias_ok. The sequencer leaves reset two cycles later, counts N cycles, releases the clamp and raises ready six cycles (375 ns) after that. A low en powers the analog blocks down at once and removes the sequencer's supply. A dip of bias_ok while on is ignored for about 1.5 us (1.91 us at tt, 1.51 to 2.62 us over the sign-off corners and CROSS_HOLD at the crossings in the switches block bench, extracted), so a fast supply step never resets the sequencer, which can run with its clock stopped. Set count to 4 unless the system needs a faster wake-up. The wake row is run at count = 1, 4 and 0 (16 cycles), and ready comes 12 cycles after bias_ok at count = 4. While waking, the bias charges the sinks' gate lines before the tail current flows and holds the cascode gate line vbnc at vss until bias_ok, then releases it on an RC ramp, so vout stays within 5 mV of vss until the clamp's release (own row wake_clamped, sign-off run, extracted).
+After en rises, the bias starts and raises bias_ok. The sequencer leaves reset two cycles later, counts N cycles, releases the clamp and raises ready six cycles (375 ns) after that. A low en powers the analog blocks down at once and removes the sequencer's supply. A dip of bias_ok while on is ignored for about 1.5 us (1.91 us at tt, 1.51 to 2.62 us over the sign-off corners and 1.38 to 2.38 us at the crossings in the switches block bench, extracted), so a fast supply step never resets the sequencer, which can run with its clock stopped. Set count to 4 unless the system needs a faster wake-up. The wake row is run at count = 1, 4 and 0 (16 cycles), and ready comes 12 cycles after bias_ok at count = 4. While waking, the bias charges the sinks' gate lines before the tail current flows and holds the cascode gate line vbnc at vss until bias_ok, then releases it on an RC ramp, so vout stays within 5 mV of vss until the clamp's release (own row wake_clamped, sign-off run, extracted).
 
 ## Files
 

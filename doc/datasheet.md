@@ -148,7 +148,7 @@ range selects the load range in every mode and may change only while en is low:
 
 The output stage currents are those of the model bench at vin = 0.65 V (extracted), and C_C is the schematic value.
 
-A low en powers the analog blocks down at once and removes the sequencer's supply, and the isolation gates hold ready and the clamp low and on. clk may keep running while the macro is disabled, and the sequencer's clock stops by itself once ready is high. While on, a dip of bias_ok shorter than about 1.5 us (1.51 to 2.62 us over the sign-off corners and CROSS_HOLD over the crossings of the ranges) is ignored (switches block bench, extracted), so a fast supply step never resets the sequencer.
+A low en powers the analog blocks down at once and removes the sequencer's supply, and the isolation gates hold ready and the clamp low and on. clk may keep running while the macro is disabled, and the sequencer's clock stops by itself once ready is high. While on, a dip of bias_ok shorter than about 1.5 us (1.51 to 2.62 us over the sign-off corners and 1.38 to 2.38 us over the crossings of the ranges) is ignored (switches block bench, extracted), so a fast supply step never resets the sequencer.
 
 ## Wake-up timing
 
@@ -168,7 +168,7 @@ While the clamp is on, vout stays within 2.3 mV (ss_cold) to 4.8 mV (ff_hot) of 
 
 - Load in range 0: 2 to 20 pF on vout. The phase margin is lowest with 20 pF at ff_hot (68.1 degrees) and the gain margin with 20 pF at ss_cold (11.7 dB), both at vin = 0.15 V (sign-off run, extracted). At the crossing of ff with -40 C the gain margin falls to 10.3 dB (own row gain_margin_ff_cold).
 - Load in range 1: an external pin of up to 50 pF as in the pin model, or 2 to 20 pF on chip. With the pin the ugb is lowest at ss_cold (10.5 MHz), the phase margin at ff_hot (68.8 degrees) and the gain margin at ss_cold (11.8 dB), and at the crossing of ff with -40 C the gain margin falls to 10.3 dB (sign-off run, extracted). Range 1 draws 680 uA at tt against 407 uA in range 0 (rows quiescent_range1 and quiescent, sign-off run, extracted).
-- Range: set it before en rises and change it only while en is low. A pin of 50 pF driven in range 0, a wrongly set range, stays stable with at least 55.0 degrees of phase margin at the sign-off corners (own row phase_margin_pin_range0, the least over every unity crossing) and 48.4 degrees at the worst crossing (ss transistors with low res and cap), but its gain margin falls to 9.75 dB at ff_hot and its falling edge settles in 230 ns at tt and 320 ns at ss_cold, beyond the 250 ns of the settling rows (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). In range 1 with 2 or 10 pF on chip the loop keeps at least 77.5 degrees and 15.9 dB, and the ugb falls to 10.4 MHz at ss_cold (`signoff sim signoff/nevbuf.toml loopgain --corner CORNER --samples 0 --at range=1 --at cload=2p,10p --at pin=0 --at vin=0.15,0.65`, extracted). Settling in range 1 with an on-chip load was not run.
+- Range: set it before en rises and change it only while en is low. A pin of 50 pF driven in range 0, a wrongly set range, stays stable with at least 55.0 degrees of phase margin at the sign-off corners (own row phase_margin_pin_range0, the least over every unity crossing) and 48.3 degrees at the worst crossing (ss transistors with low res and cap, `make crossings`, extracted), but its gain margin falls to 9.75 dB at ff_hot and its falling edge settles in 230 ns at tt and 320 ns at ss_cold, beyond the 250 ns of the settling rows (`signoff sim signoff/nevbuf.toml settle --corner CORNER --samples 0 --at range=0 --at pin=1`, extracted). In range 1 with 2 or 10 pF on chip the loop keeps at least 77.5 degrees and 15.9 dB, and the ugb falls to 10.4 MHz at ss_cold (`signoff sim signoff/nevbuf.toml loopgain --corner CORNER --samples 0 --at range=1 --at cload=2p,10p --at pin=0 --at vin=0.15,0.65`, extracted). Settling in range 1 with an on-chip load was not run.
 - Source impedance: up to 2 kOhm at vin. Every figure was taken through 2 kOhm.
 - Input range: 0.15 to 0.65 V. At vin = 0.65 V and ss_cold the input pair's tail has the least headroom, and at vin = 0.15 V and ff_hot the node A window and the output sink have the least.
 - Wake-up in range 1 is not run: the wake, startup and droop rows run in range 0 only.
