@@ -106,4 +106,4 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - The pin range and a configuration for each drawn leaf would take CI past 30 minutes.
      - medium
      - Each drawn leaf costs about half a minute of its own configuration, and the pin range's 40 seeds run in CI only while CI stays within 27 minutes.
-     - The clean-clone CI wall time is recorded with each landing. With range 1 and its 40 seeds, ``.ci/run`` on a clean clone took 23 min 19 s on the 8-core machine (``make test`` 1396 s, of which the macro's spec took 841 s and its faults 512 s). With the bias and the switches drawn, every run on the three extractions took 1.5 to 2.5 times as long, because the extractions hold one device a finger, and the first clean-clone run took 30 min 26 s (spec 986 s, faults 697 s). Range 1's 40 seeds and the two supply-step rows therefore moved to ``make outside-ci``, the held-clock supply run became a deck of its own, and ``make signoff`` runs 12 jobs on the 8 cores, so that the power-down fault's three supply runs no longer wait for each other. The last clean-clone run took 22 min 36 s (``make test`` 1351 s, of which the macro's spec took 863 s and its faults 351 s). Both clean-clone runs shared the machine with a niced ``make crossings``, and the first also with a niced ``make outside-ci``.
+     - The clean-clone CI wall time is recorded with each landing. With range 1 and its 40 seeds, ``.ci/run`` on a clean clone took 23 min 19 s on the 8-core machine (``make test`` 1396 s, of which the macro's spec took 841 s and its faults 512 s). With the bias and the switches drawn, every run on the three extractions took 1.5 to 2.5 times as long, because the extractions hold one device a finger, and the first clean-clone run took 30 min 26 s (spec 986 s, faults 697 s). Range 1's 40 seeds and the two supply-step rows therefore moved to ``make outside-ci``, the held-clock supply run became a deck of its own, and ``make signoff`` runs 12 jobs on the 8 cores, so that the power-down fault's three supply runs no longer wait for each other. The next clean-clone run took 22 min 36 s beside a niced ``make crossings``, and the last, alone on the machine, took 20 min 32 s (``make test`` 1229 s, of which the macro's spec took 839 s and its faults 277 s).
