@@ -41,7 +41,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - A supply ramp with en high leaves the flops unreset, so ready can rise with the clamp still on.
      - high
      - bias_ok low holds the sequencer in reset and acts as its power-on reset.
-     - The startup bench runs a supply ramp with en high. The Icarus reset test is not built yet and is listed as pending.
+     - Failing: with en high through a supply ramp the whole macro releases the clamp while bias_ok is low. en must stay low until vdd is within its range.
    * - R7
      - A planted n-well fault cannot fail ugb, and once the core is drawn a schematic patch never reaches a bench.
      - high

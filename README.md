@@ -2,7 +2,7 @@
 
 nevbuf is a unity-gain buffer hard macro for SKY130 microcontrollers. It takes the on-chip DAC output or the ADC reference (0.15 to 0.65 V) and drives 2 to 20 pF of routing, pad and sampling capacitance. It is specified to settle a 500 mV step to 0.1% within 250 ns and to draw under 200 nA while disabled.
 
-The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. The folded cascode's PMOS mirror is a wide-swing cascode on its own bias line vbpc, and node B sits close to the mirror node, so the open-loop gain stays above 76 dB and the offset with no mismatch below 0.35 mV (sign-off run, extracted). A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro. A static range pin switches in a second output sink segment and a C_C unit, so that the macro can also drive an external pin of up to 50 pF.
+The amplifier is a PMOS-input folded cascode followed by a class-A common-source output stage. It is cascode-compensated: the compensation capacitor C_C returns from vout to node A, the source of the output-side NMOS cascode M_B, so M_B acts as a current buffer and no feedforward path bypasses the second stage. The folded cascode's PMOS mirror is a wide-swing cascode on its own bias line vbpc, and node B sits close to the mirror node, so at the three sign-off corners the open-loop gain stays above 76 dB and the offset with no mismatch below 0.35 mV (sign-off run, extracted). A constant-gm bias, power-down switches with an output clamp, and a wake-up sequencer on a switched supply complete the macro. A static range pin switches in a second output sink segment and a C_C unit, so that the macro can also drive an external pin of up to 50 pF.
 
 ```
              count[3:0]  clk
@@ -219,11 +219,11 @@ The worst setup slack is that of the 5 ns bound on the rst_n input, not of a reg
 | vss | ground | 0 V | |
 | vin | analog in | 0.15 to 0.65 V | DAC output or ADC reference, source up to 2 kOhm |
 | vout | analog out | 0.15 to 0.65 V | 2 to 20 pF, held at vss while disabled or waking |
-| en | digital in | vdd levels | 1 turns the macro on, asynchronous, may be high while vdd ramps |
+| en | digital in | vdd levels | 1 turns the macro on, asynchronous, hold it low until vdd is within its range |
 | clk | digital in | 16 MHz | needed only while waking, may run while disabled |
 | count[3:0] | digital in | tied | N, cycles from bias-good to release, 0 reads as 16 |
 | range | digital in | static, changed only while en is low | 0 for 2 to 20 pF on chip, 1 for an external pin of up to 50 pF |
-| ready | digital out | vdd levels | 1 only while vout is valid |
+| ready | digital out | vdd levels | 1 once the wake-up sequence has ended |
 
 After en rises, the bias starts and raises bias_ok. The sequencer leaves reset two cycles later, counts N cycles, releases the clamp and raises ready six cycles (375 ns) after that. A low en powers the analog blocks down at once and removes the sequencer's supply. A dip of bias_ok while on is ignored for about 1.5 us (1.91 us at tt, 1.51 to 2.62 us over the sign-off corners and 1.38 to 2.38 us at the crossings in the switches block bench, extracted), so a fast supply step never resets the sequencer, which can run with its clock stopped. Set count to 4 unless the system needs a faster wake-up. The wake row is run at count = 1, 4 and 0 (16 cycles), and ready comes 12 cycles after bias_ok at count = 4. While waking, the bias charges the sinks' gate lines before the tail current flows and holds the cascode gate line vbnc at vss until bias_ok, then releases it on an RC ramp, so vout stays within 5 mV of vss until the clamp's release (own row wake_clamped, sign-off run, extracted).
 

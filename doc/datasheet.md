@@ -12,11 +12,11 @@ The amplifier core (144.9 um by 136.1 um), the bias (113.55 um by 124.0 um) and 
 | vss | ground | 0 V | |
 | vin | analog in | 0.15 to 0.65 V | DAC output or ADC reference, source up to 2 kOhm |
 | vout | analog out | 0.15 to 0.65 V | 2 to 20 pF; held at vss while disabled or waking |
-| en | digital in | vdd levels | 1 turns the macro on; asynchronous; may be high while vdd ramps |
+| en | digital in | vdd levels | 1 turns the macro on; asynchronous; hold it low until vdd is within its range |
 | clk | digital in | 16 MHz | needed only while waking; may run while disabled |
 | count[3:0] | digital in | tied | N, cycles from bias-good to release; 0 reads as 16 |
 | range | digital in | vdd levels, static | 0 for 2 to 20 pF on chip, 1 for an external pin of up to 50 pF; change it only while en is low |
-| ready | digital out | vdd levels | 1 only while vout is valid |
+| ready | digital out | vdd levels | 1 once the wake-up sequence has ended |
 
 ## Conditions
 
@@ -93,7 +93,7 @@ Minimum and maximum are taken over the three corners and over the loads and inpu
 
 Four own rows run outside CI, by `make outside-ci` on the same extractions, to keep CI within 30 minutes. Range 1's 40 seeds with the 50 pF pin settle within 175.2 ns rising (sample 30) and 215.3 ns falling (sample 23) at ss_cold against 250 ns, ready stays high through the 5 ns supply steps at every corner, and vout comes back within 0.240 mV (ff_hot) against 0.5 mV.
 
-The open-loop DC gain is at least 76.2 dB (ff_hot, vin = 0.15 V), so the static gain error stays below 0.02%, and the input offset with no mismatch lies between 0.15 and 0.32 mV over the corners and the input range in range 0, and between 0.03 and 0.12 mV in range 1 (sign-off run, extracted). The 40-seed offset figures move whenever the netlist changes, because each finger of the extraction draws its own mismatch. Over 200 seeds at ss_cold the sigma is 1.46 mV and the mean 0.12 mV (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI), leaving out two samples whose operating point the DC solver put on the bias detector's unstable equilibrium (-400 mV). The output noise (model bench of the sign-off run, extracted) is an estimate from .noise of the whole buffer, because ngspice's devices are silent in transient, and leaves out the 2 kOhm source.
+The open-loop DC gain is at least 76.2 dB at the three corners (ff_hot, vin = 0.15 V) and 72.5 dB at ff with 1.62 V and 85 C (crossing run). At the three corners the static gain error stays below 0.02%, and the input offset with no mismatch lies between 0.15 and 0.32 mV over the corners and the input range in range 0, and between 0.03 and 0.12 mV in range 1 (sign-off run, extracted). The 40-seed offset figures move whenever the netlist changes, because each finger of the extraction draws its own mismatch. Over 200 seeds at ss_cold the sigma is 1.46 mV and the mean 0.12 mV (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI), leaving out two samples whose operating point the DC solver put on the bias detector's unstable equilibrium (-400 mV). The output noise (model bench of the sign-off run, extracted) is an estimate from .noise of the whole buffer, because ngspice's devices are silent in transient, and leaves out the 2 kOhm source.
 
 ## Curves
 
@@ -148,7 +148,9 @@ range selects the load range in every mode and may change only while en is low:
 
 The output stage currents are those of the model bench at vin = 0.65 V (extracted), and C_C is the schematic value.
 
-A low en powers the analog blocks down at once and removes the sequencer's supply, and the isolation gates hold ready and the clamp low and on. clk may keep running while the macro is disabled, and the sequencer's clock stops by itself once ready is high. While on, a dip of bias_ok shorter than about 1.5 us (1.51 to 2.62 us over the sign-off corners and 1.38 to 2.38 us over the crossings of the ranges) is ignored (switches block bench, extracted), so a fast supply step never resets the sequencer.
+A low en powers the analog blocks down at once and removes the sequencer's supply, and the isolation gates hold ready and the clamp low and on. clk may keep running while the macro is disabled, and the sequencer's clock stops by itself once ready is high. While on, a dip of bias_ok shorter than about 1.5 us (1.51 to 2.62 us over the sign-off corners and 1.38 to 2.38 us over the crossings of the ranges) is ignored (switches block bench, extracted), so a fast supply step never resets the sequencer. The power_down figure is the mean vdd current from 2 to 3 us after en falls, while the sequencer's switched supply discharges. The current is higher just after en falls and lower once that supply is down.
+
+With en high while vdd ramps, bias_ok can rise before the bias has started, so the clamp can be released early, vout can rise above vin, and ready can pulse high while vout is at vss (failing).
 
 ## Wake-up timing
 
@@ -160,7 +162,7 @@ After en rises, the bias starts and raises bias_ok. The sequencer leaves reset t
 | cycles from bias_ok to ready | 9 | 12 | 24 |
 | en to ready at tt (sign-off run, extracted) | 0.627 us | 0.815 us | 1.565 us |
 
-The wake row holds vout within 0.1% of its final value at ready's rising edge, and is run at count = 1, 4 and 0, taking the latest of the three. Its worst figure is 1.628 us, at ss_cold with count = 0 (sign-off run, extracted). Use count = 4 unless the system needs a faster wake-up.
+The wake row is run at count = 1, 4 and 0, taking the latest of the three. At vin = 0.65 V, vout is within 0.1% of its final value at ready's rising edge. At count = 1 and vin = 0.15 V it is still settling when ready rises (failing at ss_cold). The row's worst figure is 1.628 us, at ss_cold with count = 0 (sign-off run, extracted). Use count = 4 unless the system needs a faster wake-up.
 
 While the clamp is on, vout stays within 2.3 mV (ss_cold) to 4.8 mV (ff_hot) of vss (row wake_clamped, sign-off run, extracted, range 0). The start-up charges the sinks' gate lines ahead of the tail current and holds the cascode gate line vbnc at vss until bias_ok. The line is then released on an RC ramp and comes within 2% of its final level 135 ns (tt) and 156 ns (ff_hot) after bias_ok, which in the wake runs is 14 and 8 ns before the release at count = 1. At ss_cold it overshoots by about 2.6% and is back in the band 210 ns after bias_ok at count = 1, 17 ns after the release.
 
@@ -173,5 +175,5 @@ While the clamp is on, vout stays within 2.3 mV (ss_cold) to 4.8 mV (ff_hot) of 
 - Input range: 0.15 to 0.65 V. At vin = 0.65 V and ss_cold the input pair's tail has the least headroom, and at vin = 0.15 V and ff_hot the node A window and the output sink have the least.
 - Wake-up in range 1 is not run: the wake, startup and droop rows run in range 0 only.
 - Count: 1 to 15, or 0 for 16. The whole macro is run at count = 1, 4 and 0, the sequencer's cell netlist alone at count = 1, 4 and 16, and its RTL at every count. With count = 0, ready comes 24 cycles (1.5 us) after bias_ok, and the wake time is 1.628 us at ss_cold against the 2 us limit (sign-off run, extracted).
-- Wake-up with count = 1: the release can come as early as 125 ns after bias_ok, depending on the clock's phase, while the cascode gate line needs up to 156 ns at ff_hot to come within 2% of its level. At ss_cold the drawn bias overshoots the line by about 2.6% (24 mV) and brings it back into the band 210 to 284 ns after bias_ok, so in the wake run at count = 1 the release comes 16.7 ns before the line is in its band (wake runs of the sign-off, extracted). The amplifier then starts to settle on a bias line that is still moving. Ready follows 375 ns after the release and the wake row holds, but a clock phase with the earliest release is not run, since the wake row uses the bench's own clock phase.
+- Wake-up with count = 1: the release can come as early as 125 ns after bias_ok, depending on the clock's phase, while the cascode gate line needs up to 156 ns at ff_hot to come within 2% of its level. At ss_cold the drawn bias overshoots the line by about 2.6% (24 mV) and brings it back into the band 210 to 284 ns after bias_ok, so in the wake run at count = 1 the release comes 16.7 ns before the line is in its band (wake runs of the sign-off, extracted). The amplifier then starts to settle on a bias line that is still moving. Ready follows 375 ns after the release and the wake row holds, but at vin = 0.15 V vout can still be outside 0.1% of its final value when ready rises (failing at ss_cold). A clock phase with the earliest release is not run, since the wake row uses the bench's own clock phase.
 - The sequencer's transistor-level netlist in the wake, supply and droop benches is the synthesised one, without the clock-tree and hold buffers that the OpenROAD flow adds.
