@@ -36,7 +36,7 @@ The plan was reviewed before any design work, by hand analysis and small nodal m
      - With count at 1 to 4, release could come before the bias is up and ready while vout is still far from vin.
      - high
      - The sequencer's reset is en and bias_ok, so counting starts only once the bias is good.
-     - The wake bench runs count = 1 and count = 4 and prints no value if vout is outside 0.1% at ready's edge. The RTL bench over all 16 counts is not built yet and is listed as pending.
+     - The wake bench runs count = 1 and count = 4 and prints no value if vout is outside 0.1% at ready's edge. The sequencer's RTL bench runs all 16 counts (row seq_bench).
    * - R6
      - A supply ramp with en high leaves the flops unreset, so ready can rise with the clamp still on.
      - high
