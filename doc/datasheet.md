@@ -93,7 +93,7 @@ Minimum and maximum are taken over the three corners and over the loads and inpu
 
 Four own rows run outside CI, by `make outside-ci` on the same extractions, to keep CI within 30 minutes. Range 1's 40 seeds with the 50 pF pin settle within 175.2 ns rising (sample 30) and 215.3 ns falling (sample 23) at ss_cold against 250 ns, ready stays high through the 5 ns supply steps at every corner, and vout comes back within 0.240 mV (ff_hot) against 0.5 mV.
 
-The open-loop DC gain is at least 76.2 dB at the three corners (ff_hot, vin = 0.15 V) and 72.5 dB at ff with 1.62 V and 85 C (crossing run, extracted). At the three corners the static gain error stays below 0.02%, and the input offset with no mismatch lies between 0.15 and 0.32 mV over the corners and the input range in range 0, and between 0.03 and 0.12 mV in range 1 (sign-off run, extracted). The 40-seed offset figures move whenever the netlist changes, because each finger of the extraction draws its own mismatch. Over 200 seeds at ss_cold the sigma is 1.46 mV and the mean 0.12 mV (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI), leaving out two samples whose operating point the DC solver put on the bias detector's unstable equilibrium (-400 mV). The output noise (model bench of the sign-off run, extracted) is an estimate from .noise of the whole buffer, because ngspice's devices are silent in transient, and leaves out the 2 kOhm source.
+The open-loop DC gain is at least 76.2 dB at the three corners (ff_hot, vin = 0.15 V, sign-off run, extracted) and 72.5 dB at ff with 1.62 V and 85 C (crossing run, extracted). At the three corners the static gain error stays below 0.02%, and the input offset with no mismatch lies between 0.15 and 0.32 mV over the corners and the input range in range 0, and between 0.03 and 0.12 mV in range 1 (sign-off run, extracted). The 40-seed offset figures move whenever the netlist changes, because each finger of the extraction draws its own mismatch. Over 200 seeds at ss_cold the sigma is 1.46 mV and the mean 0.12 mV (`signoff sim signoff/nevbuf.toml offset --corner ss_cold --samples 200`, extracted, outside CI), leaving out two samples whose operating point the DC solver put on the bias detector's unstable equilibrium (-400 mV). The output noise (model bench of the sign-off run, extracted) is an estimate from .noise of the whole buffer, because ngspice's devices are silent in transient, and leaves out the 2 kOhm source.
 
 ## Curves
 
